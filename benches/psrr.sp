@@ -1,9 +1,12 @@
-Akeno rejection from the analog supply
+Akeno rejection from the analog supply and from its ground
 .include ../cells/akeno_core.spice
 .include supplies_pads.inc
 .include select_ch0.inc
 .param vp0=1.0 vp1=1.7 vp2=0.7 vp3=1.4 acvdd=1 acp0=0
-xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd 0 akeno_core
+
+* pads, load and core supply stay on the board ground while AVSS carries the ripple
+vavss avss 0 dc 0 ac 0
+xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd avss dvdd 0 akeno_core
 
 .control
 op
@@ -14,5 +17,15 @@ let psrr_10k = -gain_10k_db
 let psrr_1m = -gain_1m_db
 echo psrr_10k_db = $&psrr_10k
 echo psrr_1m_db = $&psrr_1m
+
+alter vavdd acmag = 0
+alter vavss acmag = 1
+ac dec 20 1k 10meg
+meas ac avss_10k_db find vdb(out) at=10k
+meas ac avss_1m_db find vdb(out) at=1meg
+let psrr_avss_10k = -avss_10k_db
+let psrr_avss_1m = -avss_1m_db
+echo psrr_avss_10k_db = $&psrr_avss_10k
+echo psrr_avss_1m_db = $&psrr_avss_1m
 .endc
 .end
