@@ -22,6 +22,7 @@ class DesignPoint:
     mirror_l_um: float = 4.0        # area against the mirror's flicker
     degeneration_v: float = 0.70    # I*R3 at ss_hot, the mirror's share against M1's headroom
     stage2_ua: float = 200.0
+    m6_below_vm_v: float = 0.20     # VGS6 under VM at ss_hot keeps M6 saturated at a 0.7 V output
     stage2_l_um: float = 1.0
     gbw_mhz: float = 13.0           # gm1/Cc at ss_cold; the second pole folds the crossing down to about 6 MHz
     out_pf: float = 8.0             # 4 pF load, INN gate, drains and wiring
@@ -71,6 +72,18 @@ def rsil_ohm_per_square(corner):
     return float(found[1]) / 10e-6 / 100
 
 
+def mirror_node(corner, width, length, segments, current):
+    """VM of the diode M3 on its rsil degeneration, body effect included, from one op point."""
+    deck = (f"* mirror node\n{spice.header(corner)}"
+            f"xm3 vm vm s3 0 sg13_hv_nmos w={width}u l={length:g}u ng={width // 10}\n"
+            f"xr3 s3 0 0 rsil w=0.5u l=50u b={segments - 1}\n"
+            f"im 0 vm {current}\n.control\nop\nprint v(vm)\n.endc\n.end\n")
+    log = spice.run(deck, spice.ROOT / "build" / "size" / corner, "mirror")
+    found = re.search(r"(?m)^v\(vm\) = (\S+)", log)
+    if not found:
+        raise SystemExit(f"size_amp: no mirror operating point at {corner}")
+    return float(found[1])
+
 
 def size(point):
     hot, cold = table("pmos", "ss_hot"), table("pmos", "ss_cold")
@@ -87,14 +100,14 @@ def size(point):
 
     # mirror in weak inversion, degeneration from the drop at ss_hot
     mirror_w = 10 * round(pair_id / at_gm_id(nhot, point.mirror_l_um, point.mirror_gm_id, "id_w") / 10)
-    vgs3 = at(nhot, point.mirror_l_um, "id_w", pair_id / mirror_w, "vgs")
     r3 = point.degeneration_v / pair_id
     segments = round(r3 / rsil_ohm_per_square("ss_hot") * 0.5 / 50)
-    vm = vgs3 + point.degeneration_v
+    vm = mirror_node("ss_hot", mirror_w, point.mirror_l_um, segments, pair_id)
 
-    # second stage: VGS6 equals VM at ss_hot (no body effect in the table)
+    # second stage: VGS6 a set step under VM at ss_hot; the first stage's gain books the rest as offset
     stage2_id = point.stage2_ua * 1e-6
-    m6_w = 2 * round(stage2_id / at(nhot, point.stage2_l_um, "vgs", vm, "id_w") / 2)
+    vgs6 = vm - point.m6_below_vm_v
+    m6_w = 2 * round(stage2_id / at(nhot, point.stage2_l_um, "vgs", vgs6, "id_w") / 2)
     gm6 = at(nhot, point.stage2_l_um, "id_w", stage2_id / m6_w, "gm_id") * stage2_id
 
     # current sources from one bias diode
@@ -119,6 +132,7 @@ def size(point):
         "gm1_cold_ms": f"{gm1_cold * 1e3:.3f}",
         "gm6_hot_ms": f"{gm6 * 1e3:.3f}",
         "vm_hot_v": f"{vm:.3f}",
+        "vgs6_hot_v": f"{vgs6:.3f}",
         "pair_channel_cold": f"{pair_channel:.3g}",
         "pair_flicker_cold": f"{pair_flicker:.3g}",
         "r3_hot_kohm": f"{r3 / 1e3:.1f}",
