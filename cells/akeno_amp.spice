@@ -15,7 +15,7 @@ xr3 s3 AVSS AVSS rsil w=0.5u l=50u b=74 $ 0.70 V at 10 uA and ss_hot sets the mi
 xr4 s4 AVSS AVSS rsil w=0.5u l=50u b=74 $ as xr3
 
 * second stage
-xm6 OUT out1 AVSS AVSS sg13_hv_nmos w=10u l=1u ng=2 $ vgs equal to vm at 200 uA and ss_hot, from the gm/id table
+xm6 OUT out1 AVSS AVSS sg13_hv_nmos w=10u l=1u ng=2 $ vgs 0.2 v under vm (m3 body effect included) at 200 ua and ss_hot, so it stays saturated at a 0.7 v output; the difference is booked as offset
 xm7 OUT VBP AVDD AVDD sg13_hv_pmos w=400u l=1u ng=20 $ twenty bias units, 200 uA for the output pole
 
 * compensation
@@ -26,10 +26,4 @@ xcc cz OUT cap_cmim w=47u l=47u $ 3.3 pF, gm1/cc of 13 MHz at ss_cold
 xmp1 out1 PD AVSS AVSS sg13_hv_nmos w=1u l=1u $ holds m6 off; long for low leakage when active
 xmp2 vm PD AVSS AVSS sg13_hv_nmos w=1u l=1u $ as xmp1, for the mirror
 xmp3 OUT PD AVSS AVSS sg13_hv_nmos w=4u l=0.5u $ discharges the 4 pF load in power-down
-
-* estimated wire loads
-xw1 out1 AVSS cparasitic c=20f
-xw2 vm AVSS cparasitic c=20f
-xw3 tail AVSS cparasitic c=30f
-xw4 OUT AVSS cparasitic c=50f
 .ends akeno_amp

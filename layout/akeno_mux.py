@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+import sys
+
+sys.dont_write_bytecode = True
+
+from pathlib import Path  # noqa: E402
+
+import gdstk  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import pcells  # noqa: E402
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+VIA1 = (19, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25)}
+
+CHANNELS = 4
+BAR = 0.38
+BUS = 0.6
+RAIL = 1.0
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def read_sizes(path):
+    sizes = {}
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        params = dict(word.split("=") for word in words[6:])
+        sizes[words[0].upper()] = (words[5], params["w"], params["l"], int(params.get("ng", 1)))
+    return sizes
+
+
+class Device:
+    def __init__(self, name, model, w, l, ng):
+        kind = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[model]
+        self.cell = pcells.make(kind, name, w=w, l=l, ng=ng)
+        boxes = {}
+        for polygon in self.cell.polygons:
+            boxes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.bounding_box())
+        active = boxes[ACTIV]
+        self.x0 = min(box[0][0] for box in active)
+        self.y0 = min(box[0][1] for box in active)
+        self.width = max(box[1][0] for box in active) - self.x0
+        self.height = max(box[1][1] for box in active) - self.y0
+        self.strips = sorted((box[0][0] + box[1][0]) / 2 - self.x0 for box in boxes[METAL1])
+        self.gates = sorted((box[0][0] - self.x0, box[1][0] - self.x0) for box in boxes[GATPOLY])
+
+    def place(self, cell, x, y):
+        self.x, self.y = x, y
+        cell.add(gdstk.Reference(self.cell, (x - self.x0, y - self.y0)))
+        return self
+
+
+def via1(cell, x, y):
+    rect(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    rect(cell, METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def gate_strap(cell, device, above):
+    """Poly strap 0.25 um off the active with one contact per finger; returns the Metal1 strap."""
+    top = device.y + device.height
+    y0 = top + 0.25 if above else device.y - 0.55
+    y1 = y0 + 0.30
+    for left, right in device.gates:
+        x0, x1 = device.x + left, device.x + right
+        rect(cell, GATPOLY, x0, min(y0, top) if above else y0, x1, y1 if above else device.y)
+        centre = (x0 + x1) / 2
+        rect(cell, CONT, centre - 0.08, y0 + 0.07, centre + 0.08, y0 + 0.23)
+    first = device.x + (device.gates[0][0] + device.gates[0][1]) / 2
+    last = device.x + (device.gates[-1][0] + device.gates[-1][1]) / 2
+    rect(cell, GATPOLY, device.x + device.gates[0][0], y0, device.x + device.gates[-1][1], y1)
+    strap = (first - 0.13, y0 + 0.02, last + 0.13, y1 - 0.02)
+    rect(cell, METAL1, *strap)
+    return strap
+
+
+def bar(cell, device, parity, y, left=None, right=None):
+    """Metal2 bar joining every other source/drain strip through one Via1 each."""
+    xs = [device.x + x for x in device.strips[parity::2]]
+    for x in xs:
+        via1(cell, x, y)
+    x0 = xs[0] - 0.2 if left is None else left
+    x1 = xs[-1] + 0.2 if right is None else right
+    rect(cell, METAL2, x0, y - BAR / 2, x1, y + BAR / 2)
+    return xs
+
+
+def draw_channel(sizes):
+    channel = gdstk.Cell("akeno_mux_channel")
+    n1 = Device("akeno_mux_n1", *sizes["XN10"])
+    p1 = Device("akeno_mux_p1", *sizes["XP10"])
+    n2 = Device("akeno_mux_n2", *sizes["XN20"])
+    p2 = Device("akeno_mux_p2", *sizes["XP20"])
+    shunt = Device("akeno_mux_ns", *sizes["XNS0"])
+
+    # columns
+    spine = 2.0
+    gap = 2.5
+    xp1 = spine + BAR + 1.12
+    xp2 = xp1 + p1.width + gap
+    middle = xp1 + p1.width + gap / 2
+    shunt_gate = sum(shunt.gates[0]) / 2
+    vin = xp2 + p2.width + 1.0
+    avdd = vin + BUS + 1.0
+
+    # rows
+    yn = 2.5
+    yp = yn + max(n1.height, n2.height) + 2.0
+    ytap = yp + max(p1.height, p2.height) + 1.2
+    well_top = ytap + 1.0 + 1.24
+
+    n1.place(channel, xp1 + (p1.width - n1.width) / 2, yn)
+    n2.place(channel, xp2 + (p2.width - n2.width) / 2, yn)
+    p1.place(channel, xp1, yp)
+    p2.place(channel, xp2, yp)
+    shunt.place(channel, middle - shunt_gate, yn)
+
+    # substrate and well ties
+    ptap_start = RAIL + 0.5
+    ptap = pcells.make("ptap1", "akeno_mux_ptap", w=f"{round(xp2 + p2.width - ptap_start, 3)}u", l="1u")
+    channel.add(gdstk.Reference(ptap, (ptap_start, 0)))
+    rect(channel, METAL1, RAIL / 2, 0.03, ptap_start + 0.3, 0.97)
+    ntap_length = xp2 + p2.width - xp1
+    ntap = pcells.make("ntap1", "akeno_mux_ntap", w=f"{round(ntap_length, 3)}u", l="1u")
+    channel.add(gdstk.Reference(ntap, (xp1, ytap)))
+    rect(channel, METAL1, xp1 + ntap_length - 0.3, ytap + 0.03, avdd + RAIL / 2, ytap + 0.97)
+
+    # the ntap's nBuLay reaches 0.24 um past its active and must stay 1 um inside the NWell (NBL.a)
+    rect(channel, NWELL, xp1 - 1.24, yp - 0.62, xp1 + ntap_length + 1.24, well_top)
+
+    # mid node on the outer strips, so VIN and the inputs get the smaller inner diffusion
+    mid_p = yp + 0.3 + BAR / 2
+    mid_n = yn + n1.height - 0.3 - BAR / 2
+    bar(channel, p1, 0, mid_p, right=xp2 + p2.strips[0] + 0.2)
+    bar(channel, p2, 0, mid_p)
+    for device in (n1, n2):
+        xs = bar(channel, device, 0, mid_n)
+        for x in (xs[0], xs[-1]):
+            rect(channel, METAL2, x - BAR / 2, mid_n, x + BAR / 2, mid_p)
+    shunt_mid = shunt.x + shunt.strips[0]
+    via1(channel, shunt_mid, yn + shunt.height - 0.3)
+    rect(channel, METAL2, shunt_mid - BAR / 2, yn + shunt.height - 0.3, shunt_mid + BAR / 2, mid_p)
+
+    # shunt source down to the substrate tie
+    shunt_source = shunt.x + shunt.strips[1]
+    rect(channel, METAL1, shunt_source - 0.08, 0.5, shunt_source + 0.08, yn + 0.1)
+
+    # input and VIN on the inner strips
+    in_p = yp + p1.height - 0.3 - BAR / 2
+    in_n = yn + 0.3 + BAR / 2
+    bar(channel, p1, 1, in_p, left=0.0)
+    bar(channel, n1, 1, in_n, left=spine)
+    rect(channel, METAL2, spine, in_n - BAR / 2, spine + BAR, in_p + BAR / 2)
+    bar(channel, p2, 1, in_p, right=vin + BUS)
+    bar(channel, n2, 1, in_n, right=vin + BUS)
+
+    # nmos gates to S on Metal2 below the row
+    for device in (n1, n2):
+        x0, y0, x1, y1 = gate_strap(channel, device, above=False)
+        s_line = (y0 + y1) / 2
+        for x in (x0 + 0.2, (x0 + x1) / 2, x1 - 0.2):
+            via1(channel, x, s_line)
+    rect(channel, METAL2, 0.0, s_line - 0.15, x1 - 0.05, s_line + 0.15)
+
+    # pmos and shunt gates to SB, which leaves on Metal2 over the AVSS rail
+    straps = [gate_strap(channel, device, above=True) for device in (p1, p2)]
+    sb_line = (straps[0][1] + straps[0][3]) / 2
+    hop = spine + 0.6
+    rect(channel, METAL1, hop - 0.145, straps[0][1], straps[1][2], straps[0][3])
+    via1(channel, hop, sb_line)
+    rect(channel, METAL2, 0.0, sb_line - 0.15, hop + 0.145, sb_line + 0.15)
+    shunt_strap = gate_strap(channel, shunt, above=True)
+    rect(channel, METAL1, middle - 0.13, shunt_strap[1], middle + 0.13, straps[0][3])
+
+    # the next channel's substrate tie must clear this NWell by 0.62 um (NW.f1)
+    geometry = {
+        "in": in_p, "s": s_line, "sb": sb_line, "vin": vin, "avdd": avdd,
+        "vin_span": (in_n - BAR / 2, in_p + BAR / 2), "pitch": well_top + 0.8,
+        "height": well_top, "oxide": (1.0, xp2 + p2.width + 0.92),
+    }
+    return channel, geometry
+
+
+def pin(cell, layer, name, x0, y0, x1, y1):
+    rect(cell, layer, x0, y0, x1, y1)
+    rect(cell, PIN[layer], x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+def main():
+    sizes = read_sizes(ROOT / "cells" / "akeno_mux.spice")
+    for k in range(1, CHANNELS):
+        for device in ("XN1", "XP1", "XN2", "XP2", "XNS"):
+            if sizes[f"{device}{k}"] != sizes[f"{device}0"]:
+                sys.exit(f"{device}{k} differs from {device}0, but one channel cell is placed {CHANNELS} times")
+
+    channel, geometry = draw_channel(sizes)
+    top = gdstk.Cell("akeno_mux")
+    pitch = geometry["pitch"]
+    for k in range(CHANNELS):
+        top.add(gdstk.Reference(channel, (0, k * pitch)))
+    height = (CHANNELS - 1) * pitch + geometry["height"]
+
+    # one thick-oxide rectangle, because regions closer than 0.86 um fail TGO.e
+    left, right = geometry["oxide"]
+    rect(top, THICKGATEOX, left, -0.5, right, height)
+
+    # VIN bus and supply rails
+    vin, avdd = geometry["vin"], geometry["avdd"]
+    low, high = geometry["vin_span"]
+    rect(top, METAL2, vin, low, vin + BUS, (CHANNELS - 1) * pitch + high)
+    rect(top, METAL1, 0.0, 0.0, RAIL, height)
+    rect(top, METAL1, avdd, 0.0, avdd + RAIL, height)
+
+    # ports
+    for k in range(CHANNELS):
+        y = k * pitch
+        pin(top, METAL2, f"IN{k}", 0.0, y + geometry["in"] - BAR / 2, RAIL, y + geometry["in"] + BAR / 2)
+        pin(top, METAL2, f"S{k}", 0.0, y + geometry["s"] - 0.15, RAIL, y + geometry["s"] + 0.15)
+        pin(top, METAL2, f"SB{k}", 0.0, y + geometry["sb"] - 0.15, RAIL, y + geometry["sb"] + 0.15)
+    pin(top, METAL2, "VIN", vin, (CHANNELS - 1) * pitch + high - RAIL, vin + BUS, (CHANNELS - 1) * pitch + high)
+    pin(top, METAL1, "AVDD", avdd, height - RAIL, avdd + RAIL, height)
+    pin(top, METAL1, "AVSS", 0.0, height - RAIL, RAIL, height)
+
+    library = gdstk.Library("akeno_mux", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    output = ROOT / "build" / "gds" / "akeno_mux.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(output)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"akeno_mux {x1 - x0:.2f} x {y1 - y0:.2f} um, area {(x1 - x0) * (y1 - y0):.1f} um2")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,39 @@
+"""The kit's PCells, made in plain Python and handed to gdstk as cells of the block's own."""
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+sys.dont_write_bytecode = True
+sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+_layout = pya.Layout()
+_layout.dbu = 0.001
+_layout.technology_name = "sg13g2"
+
+
+def make(kind, name, **parameters):
+    """One PCell (nmosHV, pmosHV, rsil, cmim, ptap1, ntap1, via_stack) as a flat gdstk cell called name."""
+    cell = _layout.create_cell(kind, "SG13_dev", parameters)
+    if cell is None:
+        raise ValueError(f"the kit has no PCell {kind}")
+    cell.flatten(True)
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "pcell.gds"
+        target = pya.Layout()
+        target.dbu = _layout.dbu
+        copy = target.create_cell(name)
+        copy.copy_tree(cell)
+        target.write(str(path))
+        library = gdstk.read_gds(str(path), unit=1e-6)
+    found = {cell.name: cell for cell in library.cells}
+    result = found[name]
+    result.flatten()
+    return result
