@@ -2,12 +2,18 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot
 TABLES := $(foreach corner,$(CORNERS),build/gmid/nmos_$(corner).csv build/gmid/pmos_$(corner).csv)
 CONTROLLER := build/ctrl/akeno_ctrl.spice
+COSIM := build/ctrl/akeno_ctrl.vvp
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+DRAWN := akeno_amp akeno_mux
+GDS := $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+PLOTS := $(foreach cell,$(DRAWN),doc/plots/$(cell).png)
+CONFIGS := akeno_amp akeno_mux akeno
 
-.PHONY: all views check signoff pending deps sizes gate-sim clean
+.PHONY: all views check signoff pending deps sizes gate-sim rules plots clean
 
 all: views signoff
 
-views: deps $(TABLES) $(CONTROLLER) sizes
+views: deps $(TABLES) $(CONTROLLER) $(COSIM) sizes $(GDS)
 
 deps: build/.deps
 
@@ -24,6 +30,14 @@ build/ctrl/akeno_ctrl.v: rtl/akeno_ctrl.sv flow/synth.tcl
 $(CONTROLLER): build/ctrl/akeno_ctrl.v tools/gate_spice.py
 	$(PYTHON) tools/gate_spice.py
 
+# Icarus prints 'sorry' for the ifnone paths of the kit's specify blocks and skips them
+$(COSIM): benches/akeno_ctrl_cosim.v build/ctrl/akeno_ctrl.v
+	iverilog -g2012 -o $@ -s akeno_ctrl_cosim $^ $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v 2> $@.log \
+		|| { cat $@.log; exit 1; }
+
+build/gds/%.gds: layout/%.py layout/pcells.py cells/%.spice build/.deps
+	$(PYTHON) layout/$*.py
+
 sizes: $(TABLES)
 	mkdir -p build/size
 	$(PYTHON) tools/size_amp.py > build/size/amp.txt
@@ -32,14 +46,23 @@ sizes: $(TABLES)
 gate-sim: build/ctrl/akeno_ctrl.v
 	$(PYTHON) tools/ctrl_sim.py --netlist build/ctrl/akeno_ctrl.v
 
+rules: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
+
+plots: $(PLOTS)
+
+doc/plots/%.png: build/gds/%.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
+
 signoff: views
-	signoff run signoff/akeno.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: views
+check: views rules
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -5,6 +5,7 @@ Akeno operating point at both ends of the input range
 .param vp0=0.7 vp1=1.7 vp2=1.0 vp3=1.4 acvdd=0 acp0=0
 xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd 0 akeno_core
 
+* $m1, $m2, $m5 and $m6 list the fingers of each transistor (tools/device_bench.py)
 .control
 let m1_vsat = 10
 let m5_vsat = 10
@@ -15,17 +16,31 @@ foreach level 0.7 1.7
   alterparam vp0 = $level
   reset
   op
-  let m1 = @n.xcore.xopen.xamp.xm1.nsg13_hv_pmos[vsat]
-  let m2 = @n.xcore.xopen.xamp.xm2.nsg13_hv_pmos[vsat]
-  let m5 = @n.xcore.xopen.xamp.xm5.nsg13_hv_pmos[vsat]
-  let m6 = @n.xcore.xopen.xamp.xm6.nsg13_hv_nmos[vsat]
-  let gain = @n.xcore.xopen.xamp.xm2.nsg13_hv_pmos[gm]/@n.xcore.xopen.xamp.xm2.nsg13_hv_pmos[gds]
+  let pair = 10
+  foreach device $m1 $m2
+    let pair = min(pair, @{$device}[vsat])
+  end
+  let tail = 10
+  foreach device $m5
+    let tail = min(tail, @{$device}[vsat])
+  end
+  let stage2 = 10
+  foreach device $m6
+    let stage2 = min(stage2, @{$device}[vsat])
+  end
+  let gm = 0
+  let gds = 0
+  foreach device $m2
+    let gm = gm + @{$device}[gm]
+    let gds = gds + @{$device}[gds]
+  end
+  let gain = gm/gds
   let vsd1 = v(xcore.xopen.xamp.tail) - v(xcore.xopen.xamp.vm)
-  echo level $level m1 $&m1 m2 $&m2 m5 $&m5 m6 $&m6 vsd1 $&vsd1 m2_gm_gds $&gain
-  let m1_vsat = min(m1_vsat, min(m1, m2))
-  let m5_vsat = min(m5_vsat, m5)
-  let m6_vsat = min(m6_vsat, m6)
   let vsd2 = v(xcore.xopen.xamp.tail) - v(xcore.xopen.xamp.out1)
+  echo level $level pair $&pair tail $&tail stage2 $&stage2 vsd1 $&vsd1 vsd2 $&vsd2 m2_gm_gds $&gain
+  let m1_vsat = min(m1_vsat, pair)
+  let m5_vsat = min(m5_vsat, tail)
+  let m6_vsat = min(m6_vsat, stage2)
   let m1_vsd = min(m1_vsd, min(vsd1, vsd2))
   let m2_gain = min(m2_gain, gain)
 end

@@ -55,6 +55,7 @@ accepted only below 0.01 % of the total and is then counted with the rest.
 import argparse
 import fnmatch
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -62,6 +63,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from settle import in_run_folder  # noqa: E402
+import netlist  # noqa: E402
 
 FREQUENCY = 1e4
 WINDOW = math.sqrt(10)
@@ -304,6 +306,27 @@ def worst(results):
     return found
 
 
+def resolve(groups, text, cell, path):
+    """Group members written g:NET or n:NET become the instances of `cell` that touch those nets.
+
+    Extraction renumbers devices one a finger, so the pair and mirror are found by their nets.
+    Only subcircuit instances (the kit's MOS and resistors) are taken, never wiring capacitors.
+    """
+    found = [device for device in netlist.devices(text, cell) if device.name.startswith("x")]
+    resolved = {}
+    for group, patterns in groups.items():
+        resolved[group] = []
+        for pattern in patterns:
+            if ":" not in pattern:
+                resolved[group].append(pattern)
+                continue
+            picked = netlist.select(found, pattern)
+            if not picked:
+                raise NoiseSplitError(f"no device of {cell} matches {pattern} of group {group}")
+            resolved[group] += [f"{path}.{device.name}" for device in picked]
+    return resolved
+
+
 def parse_group(text):
     name, equals, patterns = text.partition("=")
     if not equals or not name.strip() or not patterns.strip():
@@ -318,6 +341,9 @@ def main(argv=None):
     parser.add_argument("file", nargs="+", help="one raw file, or several whose worse figures are printed")
     parser.add_argument("--group", action="append", type=parse_group, default=[],
                         help="NAME=INSTANCE[,INSTANCE...], e.g. pair=xamp.xm1,xamp.xm2 (repeat for mirror)")
+    parser.add_argument("--cell", help="SUBCKT=INSTANCE.PATH in which group members g:NET (gate on NET) and "
+                                        "n:NET (a terminal on NET) are found")
+    parser.add_argument("--netlist", help="file that defines the --cell subcircuit (default $SIGNOFF_NETLIST)")
     parser.add_argument("--list", action="store_true",
                         help="print every vector's power at each decade and its slope at 10 kHz instead")
     arguments = parser.parse_args(argv)
@@ -329,6 +355,16 @@ def main(argv=None):
             parser.error(f"group {name} given twice")
         groups[name] = patterns
     try:
+        if any(":" in pattern for patterns in groups.values() for pattern in patterns):
+            cell, equals, path = (arguments.cell or "").partition("=")
+            source = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
+            if not equals or not source:
+                raise NoiseSplitError("members g:NET and n:NET need --cell SUBCKT=PATH and a netlist")
+            try:
+                text = Path(source).read_text()
+            except OSError as problem:
+                raise NoiseSplitError(f"cannot read the netlist {source}: {problem}") from problem
+            groups = resolve(groups, text, cell, path)
         runs = [read_raw(in_run_folder(name)) for name in arguments.file]
         if arguments.list:
             for names, values in runs:
@@ -339,7 +375,7 @@ def main(argv=None):
             shown = ", ".join(f"{key} {value:.4g}" for key, value in one.items() if key != "notes")
             print(f"noise_split: {name}: {shown}", file=sys.stderr)
         result = worst(results)
-    except NoiseSplitError as problem:
+    except (NoiseSplitError, netlist.NetlistError) as problem:
         print(f"noise_split: {problem}", file=sys.stderr)
         return 1
     for note in result.pop("notes"):

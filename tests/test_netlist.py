@@ -1,0 +1,75 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import device_bench  # noqa: E402
+import netlist  # noqa: E402
+import noise_split  # noqa: E402
+
+TEXT = (ROOT / "tests" / "cases" / "amp_fingers.spice").read_text()
+
+
+def names(found):
+    return sorted(device.name for device in found)
+
+
+def test_devices_of_one_subcircuit_with_continuations():
+    found = netlist.devices(TEXT, "akeno_amp")
+    assert names(found) == ["c0", "c1", "x0", "x1", "x2", "x3", "x4", "x5"]
+    tail = next(device for device in found if device.name == "x3")
+    assert tail.nodes == ["tail", "vbp", "avdd", "avdd"] and tail.model == "sg13_hv_pmos"
+
+
+def test_gate_and_terminal_rules():
+    found = netlist.devices(TEXT, "akeno_amp")
+    assert names(netlist.select(found, "g:inn")) == ["x0", "x1"]
+    assert names(netlist.select(found, "g:INP")) == ["x2"]
+    assert names(netlist.select(found, "n:s3")) == ["c0", "x4", "x5"]
+    with pytest.raises(netlist.NetlistError):
+        netlist.select(found, "d:s3")
+
+
+def test_missing_or_twice_defined_subcircuit_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(TEXT, "akeno_mux")
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(TEXT + TEXT, "akeno_amp")
+
+
+def test_garbled_instance_line_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(".subckt akeno_amp A\nX0\n.ends\n", "akeno_amp")
+
+
+def test_drop_subcircuits_keeps_the_rest():
+    text = netlist.drop_subcircuits(TEXT, {"akeno_amp"})
+    assert netlist.subcircuit_names(text) == {"other"}
+    assert "X0 A B A A" in text
+
+
+def test_bench_lists_name_the_flattened_transistors():
+    lines = device_bench.group_lists(TEXT, "akeno_amp", "xcore.xopen.xamp", [("m1", "g:inn"), ("m5", "g:vbp+n:tail")])
+    assert lines[0] == ("set m1 = ( n.xcore.xopen.xamp.x0.nsg13_hv_pmos n.xcore.xopen.xamp.x1.nsg13_hv_pmos )")
+    assert lines[1] == "echo m1_fingers = 2"
+    assert lines[2] == "set m5 = ( n.xcore.xopen.xamp.x3.nsg13_hv_pmos )"
+    with pytest.raises(netlist.NetlistError):
+        device_bench.group_lists(TEXT, "akeno_amp", "xcore.xopen.xamp", [("m6", "g:out1")])
+
+
+def test_noise_groups_take_instances_but_no_wiring_capacitor():
+    groups = noise_split.resolve({"pair": ["g:inp", "g:inn"], "mirror": ["n:s3"], "other": ["xcore.xbias"]},
+                                 TEXT, "akeno_amp", "xcore.xopen.xamp")
+    assert groups["pair"] == ["xcore.xopen.xamp.x2", "xcore.xopen.xamp.x0", "xcore.xopen.xamp.x1"]
+    assert groups["mirror"] == ["xcore.xopen.xamp.x4", "xcore.xopen.xamp.x5"]
+    assert groups["other"] == ["xcore.xbias"]
+    with pytest.raises(noise_split.NoiseSplitError):
+        noise_split.resolve({"pair": ["g:nowhere"]}, TEXT, "akeno_amp", "xcore.xopen.xamp")
+
+
+def test_noise_split_needs_a_netlist_for_net_members(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert noise_split.main([str(tmp_path / "none.raw"), "--group", "pair=g:inp"]) == 1
+    assert "need --cell" in capsys.readouterr().err
