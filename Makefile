@@ -9,9 +9,9 @@ GDS := $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 PLOTS := $(foreach cell,$(DRAWN),doc/plots/$(cell).png)
 CONFIGS := akeno_amp akeno_mux akeno
 
-.PHONY: all views check signoff pending deps sizes gate-sim rules plots clean
+.PHONY: all views check signoff pending deps sizes gate-sim rules plots crossings clean
 
-all: views signoff
+all: views plots signoff
 
 views: deps $(TABLES) $(CONTROLLER) $(COSIM) sizes $(GDS)
 
@@ -67,3 +67,7 @@ check: views rules
 
 clean:
 	rm -rf build
+
+# outside CI: each block's shortest bench at the crossings of the ranges
+crossings: views
+	$(PYTHON) tools/crossings.py

@@ -5,7 +5,10 @@
 * order 1 brings AVDD up first, order 2 DVDD
 vavdd avdd 0 pwl(0 0 {ta} 0 {ta+1u} {vdd})
 vdvdd dvdd 0 pwl(0 0 {td} 0 {td+1u} {dvdd})
+* the 10 uA reference with 100 Mohm of output resistance; an ideal source left the operating point
+* unsolved at fs and -40 C (doc/failures.rst)
 ib 0 ibias 10u
+rib ibias 0 100meg
 vsrc0 src0 0 {vp0}
 vsrc1 src1 0 {vp1}
 vsrc2 src2 0 {vp2}

@@ -1,7 +1,10 @@
 * supplies, bias current, pads through 1 kohm and 2 pF, 4 pF load
 vavdd avdd 0 dc {vdd} ac {acvdd}
 vdvdd dvdd 0 {dvdd}
+* the 10 uA reference with 100 Mohm of output resistance; an ideal source left the operating point
+* unsolved at fs and -40 C (doc/failures.rst)
 ib 0 ibias 10u
+rib ibias 0 100meg
 vsrc0 src0 0 dc {vp0} ac {acp0}
 vsrc1 src1 0 {vp1}
 vsrc2 src2 0 {vp2}

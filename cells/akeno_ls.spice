@@ -4,7 +4,7 @@
 xinv AB A DVDD DVSS sg13g2_inv_1
 
 * latch
-XN1 QB A AVSS AVSS sg13_hv_nmos w=4u l=0.45u $ overpowers xp1 and xpw with 1.08 v of gate drive at ss_cold
+XN1 QB A AVSS AVSS sg13_hv_nmos w=12u l=0.45u ng=3 $ overpowers xp1 and xpw in about 1 ns with 1.08 v of gate drive at sf, -40 c and 3.6 v, and still flips at 0.95 v
 XN2 Q AB AVSS AVSS sg13_hv_nmos w=2u l=0.45u $ only fights the weak xp2
 XP1 QB Q AVDD AVDD sg13_hv_pmos w=1u l=0.5u $ stronger than xp2, so qb wins the race while avdd ramps
 XP2 Q QB AVDD AVDD sg13_hv_pmos w=0.3u l=1u $ weak so that xn2 and the ramp race both favour qb high
@@ -12,7 +12,7 @@ XP2 Q QB AVDD AVDD sg13_hv_pmos w=0.3u l=1u $ weak so that xn2 and the ramp race
 * dvdd presence
 * With dvdd absent xn1 is off and nothing pulls qb down, so xpw holds qb at avdd and y low.
 * It draws current only while a is high, never in power-down.
-XPW QB DVDD AVDD AVDD sg13_hv_pmos w=0.15u l=30u $ 100 to 220 na against xn1, releases a below about 0.4 to 0.65 v of dvdd
+XPW QB DVDD AVDD AVDD sg13_hv_pmos w=0.15u l=30u $ 100 to 220 na against xn1, releases a below about 0.36 to 0.62 v of dvdd
 XC AVDD QB cap_cmim w=4u l=4u $ lifts qb with avdd before any device conducts, where xpw is too slow
 
 * y = a and en

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the design, by reading it against the specification and working each case by hand. A second reading of the plan added cases 11 to 15. Each case is kept below with the fix that the design carries, or the reason for none, and the run or row that covers it. Rows named here are the project's own rows in signoff/akeno.toml unless the specification locks them.
+The plan was reviewed before the design, by reading it against the specification and working each case by hand. A second reading of the plan added cases 11 to 15. Simulations of the first landing added cases 16 to 20, and a reading of the plan for the drawn blocks added cases 21 to 25. Each case is kept below with the fix that the design carries, or the reason for none, and the run or row that covers it. Rows named here are the project's own rows in signoff/akeno.toml unless the specification locks them.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The plan was reviewed before the design, by reading it against the specification
    * - 13
      - Rows that must hold on the extracted core are planned only in a schematic configuration.
      - high
-     - Not built yet: akeno_amp and the mux switches are not drawn. Their configurations of kind analog, with noise, psrr_10k and phase_margin on the extracted netlists, come with the layout.
-     - listed in signoff/pending
+     - akeno_amp and the mux switches are drawn (layout/akeno_amp.py, layout/akeno_mux.py) and listed with their layouts in signoff/akeno.toml, so every row there simulates their extractions. signoff/akeno_amp.toml holds phase_margin and signoff/akeno_mux.toml holds noise on each block alone.
+     - the three configurations in CI
    * - 14
      - The noise bench has no input level, so it can miss the worst switch resistance.
      - medium
@@ -87,3 +87,53 @@ The plan was reviewed before the design, by reading it against the specification
      - medium
      - RDY is low whenever SEL differs from the channel being served, so a converter that changes SEL at one edge sees RDY low from the next.
      - ctrl_sim case with a registered user that changes SEL and then waits for RDY
+   * - 16
+     - The level shifter's latch sits at its switching limit: 41 ns from A to Y at sf, -40 C, 3.6 V and a 1.08 V core supply, no flip at all near 1.02 V.
+     - high
+     - XN1 is 12 um in three fingers, so the delay is 1.0 to 1.4 ns at every case tried and 3.1 ns at a 0.95 V core supply (failure 7).
+     - ls_delay bench at every corner, ls_crossings (sf and ss at -40 C and 3.6 V) and ls_mismatch (12 samples); power-up benches
+   * - 17
+     - Rejection from AVSS is not measured, though AVSS carries the same ripple as AVDD.
+     - medium
+     - The psrr bench runs a second AC analysis with the ripple on AVSS and the pads and load on the board ground. At 1 MHz it gives about 17 dB at ss_hot, under the 20 dB of the AVDD stretch row, and is printed as a stretch row of its own.
+     - psrr bench, rows psrr_avss_10k (at least 45 dB) and psrr_avss_1m (stretch)
+   * - 18
+     - The sizing script and M6's comment say VGS6 equals VM at ss_hot, but the gm/ID table has no body effect for M3, so VM is 0.2 V higher in the circuit.
+     - medium
+     - tools/size_amp.py takes VM from an operating point of M3 on its rsil degeneration, body effect included, and sizes M6 for a VGS 0.2 V under it, which keeps M6 saturated at a 0.7 V output. The comment says so.
+     - tests/test_sizes.py keeps the netlist and the script in step; rows offset_systematic and m6_saturation
+   * - 19
+     - The wake bench wakes into the 0.7 V channel and moves to 1.0 V at the fourth wake cycle, so the direct wake into a 1.0 V input is never run.
+     - medium
+     - benches/wake.sp wakes straight into the 1.0 V channel and gives the locked wake row; benches/wake_select.sp keeps the select change.
+     - wake bench (row wake), wake_select bench (row rdy_after_settling_wake)
+   * - 20
+     - Figures in the documents disagree and name no run (the ff_hot mirror share given as 9.3 %, 9.7 to 10.1 % and 8.89 %).
+     - low
+     - Every figure in doc/ and the README names the run that made it and its view.
+     - doc/failures.rst, doc/crossings.rst, README
+   * - 21
+     - A circuit fault planted in a drawn cell reaches no row, because the GDS and so the extraction stay unchanged.
+     - high
+     - The layout scripts take every size from the schematic, so a size slip in a drawn cell rebuilds into the GDS (fault miller_cap_typo fails phase_margin). The fault that the model must see sits in the bias block, which stays schematic (fault bias_reference_wide fails noise).
+     - [[fault]] entries in signoff/akeno.toml and signoff/akeno_amp.toml
+   * - 22
+     - Power-up at 0.1 ns steps costs more CPU time than the whole CI budget.
+     - high
+     - The clock-held case runs at every corner at 1 ns steps and the clocked case at tt alone, and the switch, wake and scan benches co-simulate the controller in Icarus.
+     - powerup and powerup_clocked benches; CPU time printed by .ci/run
+   * - 23
+     - Rows at corners outside the locked four cannot be written, since a row varies only temperature, supply and parameters.
+     - medium
+     - tools/device_bench.py runs a deck at the kit's own sections (sf, fs, bcs, wcs) as a command bench with no_corners and prints one figure a case, with fixed-seed mismatch samples where asked.
+     - ls_crossings, ls_mismatch and op_crossings benches
+   * - 24
+     - Probes and noise groups named after schematic devices fail on the extraction, which renumbers devices one a finger.
+     - medium
+     - The op bench and the noise split find the pair, tail, second stage and mirror by their nets in the run's own netlist; the same commands work where the amplifier stays schematic.
+     - op and noise benches in signoff/akeno.toml (extracted) and signoff/akeno_mux.toml (amplifier schematic); tests/test_netlist.py
+   * - 25
+     - A command bench can simulate the schematic of a block beside its extraction, because ngspice keeps the first definition of a subcircuit and only warns.
+     - medium
+     - tools/device_bench.py drops the schematic copies of every subcircuit that the run's netlist defines and fails on ngspice's redefinition warning. The Verilog-A model, not built yet, must take its blocks the same way.
+     - op and op_crossings benches (the fingers printed as m1_fingers show the extraction)

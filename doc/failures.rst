@@ -32,3 +32,25 @@ M3's source sits 0.7 V above AVSS on R3, and the body effect raises VGS3 from th
 ----------------------------------------------------------
 
 With the controller on transistors, the switch, wake, scan and power-up benches stopped with 'timestep too small' at three of the four corners, each time during a 1 ns clock edge, at the bench's clock buffer or inside a flip-flop. The same stop came from 20 toggling kit flip-flops on one clock with nothing else in the deck, and from the controller alone, so the amplifier was not its cause. Once a time point fails, every smaller step fails too, down to 6e-21 s. Gear order 2, tighter or looser tolerances (reltol, abstol, vntol, chgtol, trtol), more iterations, gmin, shunt resistors of 1 and 100 Gohm, wire capacitance on every controller net, faster or slower clock edges, a stronger clock buffer and a maximum step of 0.25 or 0.5 ns each moved the stop to another edge or another corner. A maximum step of 0.1 ns, a tenth of the clock edge, let the 20-flop deck run at all four corners, the controller alone at tt, ss_hot, ff_hot and ss_cold, and the switch bench at tt, ss_hot and ff_hot. The benches in which logic acts now run with that step and the KLU solver, which keeps ss_cold near the time of the other corners (the controller alone at ss_cold did not finish in 25 minutes without it). The cost is CPU time: the scan bench, 10.25 us of the whole path, took 25 minutes of CPU at tt.
+
+The switch, wake and scan benches now run the controller as its Yosys gate netlist in Icarus through d_cosim, with kit buffers on DVDD driving the level shifters, and need no step limit below 1 ns: the switch bench took 8.4 s of CPU at tt against 558 s, and gave the same settling time (430.98 ns) and error (0.049 mV). The power-up bench keeps the controller on transistors with its clock held low at every corner (1 ns steps, 112 s of CPU at tt and 288 s at ss_cold), and runs clocked at 0.1 ns steps at tt only (932 s of CPU). One switch run with the controller on transistors stays at tt (rows settle_by_rdy_gates and rdy_after_settling_gates).
+
+7. Level shifter latch at its switching limit
+---------------------------------------------
+
+XN1, 4 um wide, pulled QB down against XP1 and XPW with only the core supply on its gate. From A rising to Y rising it took 8.9 ns at ss_cold, 17.5 ns at ss, -40 C and 3.6 V, and 41 ns at sf, -40 C, 3.6 V and a 1.08 V core supply, where it stopped flipping altogether near 1.02 V (benches/block/ls_delay.sp). A late switch or power-down release eats into the 0.95 us settling and lets RDY rise early. XN1 is now 12 um in three fingers: the same cases take 1.1, 1.1 and 1.0 ns, 3.1 ns at a 0.95 V core supply, and at most 1.13 ns over twelve mismatch samples at sf, -40 C and 3.6 V. The power-up state is unchanged (benches/block/ls_powerup.sp at tt, ss_cold and ff_hot, and the power-up bench). Rows ls_delay, ls_delay_sf_cold, ls_delay_ss_cold_high and ls_delay_mismatch keep the cases.
+
+8. Operating point unsolved at fs and -40 C
+-------------------------------------------
+
+At fs, -40 C and 3.6 V the operating point of the core failed with 'timestep too small' at the IBIAS node for 0.7 V and 1.7 V inputs, while a transient from a ramped supply settled the output to 0.69998 V at a 0.7 V input, so the circuit itself works there. The benches fed IBIAS from an ideal 10 uA source. They now give that source 100 Mohm of output resistance, which moves the bias current by under 0.1 %, and the operating point converges at every crossing. Row m1_saturation_fs_cold keeps the case.
+
+9. M1 out of saturation at sf, 85 C and wcs rsil
+------------------------------------------------
+
+The crossing of slow NMOS, fast PMOS, 85 C, a 3.0 V supply and wcs rsil is the worst case for the mirror node: VGS3 and I·R3 are both at their highest while the pair's source sits lowest. At a 0.7 V input M1 keeps 0.169 V of source-drain voltage and 0.041 V of saturation margin (op_crossings bench, extracted amplifier) against the 0.05 V of row m1_saturation. The first stage keeps a gain of 1220 there. The mends tried for failure 5 apply here too, and none is in the design, so row m1_saturation_sf_hot stays on signoff/pending with failure 5's row m1_headroom.
+
+10. One co-simulated controller a process
+-----------------------------------------
+
+The wake bench first ran its two cases in one deck with a reset between them. The second run of the d_cosim controller reported 'mismatched XSPICE/co-simulator input counts: 5/0' and never raised RDY, because the Icarus image loads once a process. Each case is now a deck of its own (benches/wake.sp and benches/wake_select.sp).

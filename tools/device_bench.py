@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
-"""Run a bench deck whose probes name devices that are found by their nets in the run's own netlist.
+"""Run a bench deck as a sign-off command: with probes on devices found by their nets in the run's own
+netlist, and at corners of its own that the locked corners do not reach.
 
 Extraction renumbers devices, one a finger, so a probe such as @n.xcore.xopen.xamp.xm1...[vsat]
-exists only in the schematic. This command reads $SIGNOFF_NETLIST, picks the devices of one
-subcircuit by their nets, and hands the deck one ngspice list variable a group, which its
+exists only in the schematic. With --cell and --group the devices of one subcircuit are picked from
+$SIGNOFF_NETLIST by their nets, and the deck gets one ngspice list variable a group, which its
 control section walks with foreach and @{$device}[...].
+
+A sign-off row can vary temperature, supply and parameters, never the process or the passive
+sections, so --case runs the deck at the kit's sections named (sf, fs, bcs, wcs) and prints each
+figure as CASE_FIGURE; with --samples it runs that many fixed seeds on the mismatch sections and
+prints the highest and lowest of each figure as CASE_FIGURE_max and CASE_FIGURE_min.
 """
 import argparse
 import os
@@ -15,6 +21,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
 import spice  # noqa: E402
+
+PASSIVES = ("res", "cap", "hbt")
 
 
 def group_lists(text, cell, path, groups):
@@ -34,19 +42,42 @@ def group_lists(text, cell, path, groups):
     return lines
 
 
-def assemble(deck, header, cells, lists):
-    """The deck with its project includes read in, the run's cells in place of the schematic copies."""
+def assemble(deck, header, cells=None, lists=()):
+    """The deck with its project includes read in, the run's cells (if given) in place of the schematic copies."""
     text = spice.inline(deck)
-    defined = netlist.subcircuit_names(Path(cells).read_text())
+    defined = netlist.subcircuit_names(Path(cells).read_text()) if cells else set()
     body = netlist.drop_subcircuits(text, defined)
-    kit = f".include {spice.STDCELLS}\n" if re.search(r"(?im)^x.*\ssg13g2_\w+", body) and not any(
-        name.startswith("sg13g2_") for name in defined) else ""
+    if re.search(r"(?im)^x.*\ssg13g2_\w+", body) and not any(name.startswith("sg13g2_") for name in defined):
+        body += f"\n.include {spice.STDCELLS}"
     title, _, rest = body.partition("\n")
-    block = ".control\n" + "\n".join(lists) + "\n.endc\n"
     if not re.search(r"(?m)^\.control", rest):
         raise netlist.NetlistError(f"{deck} has no control section")
-    rest = re.sub(r"(?m)^\.control", lambda _: block + ".control", rest, count=1)
-    return f"{title}\n.include {header}\n.include {cells}\n{kit}{rest}"
+    if lists:
+        block = ".control\n" + "\n".join(lists) + "\n.endc\n"
+        rest = re.sub(r"(?m)^\.control", lambda _: block + ".control", rest, count=1)
+    include = f".include {cells}\n" if cells else ""
+    return f"{title}\n{header}{include}{rest}"
+
+
+def parse_case(text):
+    """NAME:key=value,... with process, res, cap, hbt, temp, vdd and any other key as a .param."""
+    name, colon, settings = text.partition(":")
+    if not colon or not re.fullmatch(r"[a-z]\w*", name):
+        raise argparse.ArgumentTypeError(f"expected NAME:key=value,..., got '{text}'")
+    entry = {"params": {}}
+    for setting in settings.split(","):
+        key, equals, value = setting.partition("=")
+        if not equals:
+            raise argparse.ArgumentTypeError(f"expected key=value in '{setting}'")
+        if key in ("process", *PASSIVES):
+            entry[key] = value
+        elif key in ("temp", "vdd"):
+            entry[key] = float(value)
+        else:
+            entry["params"][key] = float(value)
+    if not {"process", "temp", "vdd"} <= entry.keys():
+        raise argparse.ArgumentTypeError(f"case {name} needs process, temp and vdd")
+    return name, entry
 
 
 def parse_group(text):
@@ -56,35 +87,64 @@ def parse_group(text):
     return name, rule
 
 
+def simulate(deck, header, cells, lists, folder):
+    log = spice.run(assemble(deck, header, cells, lists), folder, Path(deck).stem)
+    if netlist.has_redefinition(log):
+        raise netlist.NetlistError("ngspice saw a subcircuit defined twice, so the run may not be the run's netlist")
+    found = spice.values(log)
+    if not found:
+        raise netlist.NetlistError(f"{deck} printed no figure")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck")
-    parser.add_argument("--cell", required=True, help="SUBCKT=INSTANCE.PATH, e.g. akeno_amp=xcore.xopen.xamp")
-    parser.add_argument("--group", action="append", type=parse_group, required=True,
+    parser.add_argument("--cell", help="SUBCKT=INSTANCE.PATH, e.g. akeno_amp=xcore.xopen.xamp, taken from $SIGNOFF_NETLIST")
+    parser.add_argument("--group", action="append", type=parse_group, default=[],
                         help="NAME=RULE with rules g:NET (gate) or n:NET (any terminal) joined by +")
+    parser.add_argument("--case", action="append", type=parse_case, default=[],
+                        help="NAME:process=sf,temp=-40,vdd=3.6,res=wcs,dvdd=1.08 (passives default to typ)")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples (seeds 1..N) at every case")
     arguments = parser.parse_args(argv)
-    cell, equals, path = arguments.cell.partition("=")
-    if not equals:
-        parser.error("--cell takes SUBCKT=INSTANCE.PATH")
-    missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if arguments.group and not arguments.cell:
+        parser.error("--group needs --cell")
+    if arguments.samples and not arguments.case:
+        parser.error("--samples needs --case")
+    needed = ["SIGNOFF_DIR"] + (["SIGNOFF_NETLIST"] if arguments.cell else []) + ([] if arguments.case else ["SIGNOFF_HEADER"])
+    missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         print(f"device_bench: {', '.join(missing)} not set; run it as a sign-off command bench", file=sys.stderr)
         return 1
-    cells, header, folder = (os.environ[name] for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    cells = os.environ["SIGNOFF_NETLIST"] if arguments.cell else None
+    printed = {}
     try:
-        lists = group_lists(Path(cells).read_text(), cell, path.lower(), arguments.group)
-        text = assemble(arguments.deck, header, cells, lists)
-        log = spice.run(text, folder, Path(arguments.deck).stem)
-        if netlist.has_redefinition(log):
-            raise netlist.NetlistError("ngspice saw a subcircuit defined twice, so the run may not be the run's netlist")
+        lists = []
+        if arguments.cell:
+            cell, equals, path = arguments.cell.partition("=")
+            if not equals:
+                parser.error("--cell takes SUBCKT=INSTANCE.PATH")
+            lists = group_lists(Path(cells).read_text(), cell, path.lower(), arguments.group)
+        if not arguments.case:
+            printed = simulate(arguments.deck, f".include {os.environ['SIGNOFF_HEADER']}\n", cells, lists, folder)
+        for name, entry in arguments.case:
+            if not arguments.samples:
+                found = simulate(arguments.deck, spice.header(entry), cells, lists, folder / name)
+                printed.update({f"{name}_{figure}": value for figure, value in found.items()})
+                continue
+            runs = [simulate(arguments.deck, spice.header(entry, mismatch=True) + f".option seed={seed}\n",
+                             cells, lists, folder / f"{name}_{seed}") for seed in range(1, arguments.samples + 1)]
+            for figure in runs[0]:
+                values = [run.get(figure) for run in runs]
+                if None in values:
+                    raise netlist.NetlistError(f"{figure} is missing from some samples of case {name}")
+                printed[f"{name}_{figure}_max"] = max(values)
+                printed[f"{name}_{figure}_min"] = min(values)
     except (OSError, netlist.NetlistError, spice.SpiceError) as problem:
         print(f"device_bench: {problem}", file=sys.stderr)
         return 1
-    found = spice.values(log)
-    if not found:
-        print("device_bench: the deck printed no figure", file=sys.stderr)
-        return 1
-    for name, value in found.items():
+    for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -38,5 +38,7 @@ let low = v(avdd)[0] * 0.1
 let high = v(avdd)[0] * 0.9
 meas tran edge_y_rise trig v(s0) val=low rise=1 targ v(s0) val=high rise=1
 meas tran edge_yb_fall trig v(sb0) val=high fall=1 targ v(sb0) val=low fall=1
+let delay = 1e9 * max(max(delay_y_rise, delay_yb_fall), max(delay_y_fall, delay_yb_rise))
+echo delay_ns = $&delay
 .endc
 .end

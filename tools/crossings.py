@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Each block's shortest bench at the crossings of the specification's ranges, on the schematics.
+
+Runs outside CI (make crossings) and writes doc/crossings.rst. A case that fails there is mended
+and kept as a sign-off row at its own corner, or listed in signoff/pending.
+"""
+import argparse
+import datetime
+import os
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import device_bench  # noqa: E402
+import netlist  # noqa: E402
+import noise_split  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+AMP = ROOT / "cells" / "akeno_amp.spice"
+
+
+def case(process, temp, vdd, dvdd, passives="typ"):
+    entry = {"process": process, "temp": temp, "vdd": vdd, "params": {"dvdd": dvdd}}
+    entry.update({part: passives for part in ("res", "cap", "hbt")})
+    return entry
+
+
+CASES = {
+    "ss_cold": case("ss", -40, 3.0, 1.08, "wcs"),
+    "ss_cold_high": case("ss", -40, 3.6, 1.08, "wcs"),
+    "ff_hot_low": case("ff", 85, 3.0, 1.08, "bcs"),
+    "ss_hot_bcs": case("ss", 85, 3.0, 1.08, "bcs"),
+    "ss_cold_bcs": case("ss", -40, 3.0, 1.08, "bcs"),
+    "ff_hot_wcs": case("ff", 85, 3.6, 1.32, "wcs"),
+    "ff_cold_wcs": case("ff", -40, 3.6, 1.32, "wcs"),
+    "sf_cold": case("sf", -40, 3.6, 1.08),
+    "sf_hot": case("sf", 85, 3.0, 1.08),
+    "sf_hot_wcs": case("sf", 85, 3.0, 1.08, "wcs"),
+    "fs_cold": case("fs", -40, 3.6, 1.08),
+    "fs_hot": case("fs", 85, 3.0, 1.08),
+}
+
+# bench, figure, bound, limit; None as a bound records the figure only
+CHECKS = {
+    "ls_delay": [("delay_ns", "max", 10)],
+    "mux_ron": [("rpath_max", None, None)],
+    "clamp_leak": [("iavdd_na", None, None)],
+    "op": [("m1_vsat_v", "min", 0.05), ("m5_vsat_v", "min", 0.05), ("m6_vsat_v", "min", 0.05),
+           ("m1_vsd_v", "min", 0.25), ("m2_gm_gds", "min", 500)],
+    "stability": [("pm_deg", "min", 55)],
+    "noise": [("vn_10k_nv", "max", 25), ("pair_channel_pct", "min", 60), ("pair_flicker_pct", "max", 25),
+              ("mirror_pct", "max", 10)],
+}
+DECKS = {"ls_delay": "benches/block/ls_delay.sp", "mux_ron": "benches/block/mux_ron.sp",
+         "clamp_leak": "benches/block/clamp_leak.sp", "op": "benches/op.sp",
+         "stability": "benches/stability.sp", "noise": "benches/noise.sp"}
+OP_GROUPS = [("m1", "g:inn"), ("m2", "g:inp"), ("m5", "g:vbp+n:tail"), ("m6", "g:out1+n:out")]
+NOISE_GROUPS = {"pair": ["g:inp", "g:inn"], "mirror": ["n:s3", "n:s4"]}
+
+
+def run_one(job):
+    """Figures of one bench at one case, or the reason it gave none."""
+    bench, name, folder = job
+    entry = CASES[name]
+    try:
+        lists = device_bench.group_lists(AMP.read_text(), "akeno_amp", "xcore.xopen.xamp", OP_GROUPS) if bench == "op" else []
+        deck = device_bench.assemble(ROOT / DECKS[bench], spice.header(entry), None, lists)
+        log = spice.run(deck, folder, bench)
+        if bench != "noise":
+            return bench, name, spice.values(log), ""
+        groups = noise_split.resolve(NOISE_GROUPS, AMP.read_text(), "akeno_amp", "xcore.xopen.xamp")
+        results = [noise_split.split(*noise_split.read_raw(Path(folder) / f"noise_{level}.raw"), groups)
+                   for level in ("0.7", "1.0", "1.7")]
+        return bench, name, noise_split.worst(results), ""
+    except (spice.SpiceError, netlist.NetlistError, noise_split.NoiseSplitError, OSError) as problem:
+        return bench, name, {}, str(problem).splitlines()[0]
+
+
+def verdict(value, bound, limit):
+    if value is None:
+        return "no figure"
+    if bound is None:
+        return "recorded"
+    held = value >= limit if bound == "min" else value <= limit
+    return "met" if held else "missed"
+
+
+def table(found):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Bench", "     - Figure",
+             "     - Value", "     - Limit", "     - Result"]
+    for (bench, name), (figures, problem) in sorted(found.items(), key=lambda item: (list(CASES).index(item[0][1]), item[0][0])):
+        for figure, bound, limit in CHECKS[bench]:
+            value = figures.get(figure)
+            shown = f"{value:.4g}" if value is not None else "-"
+            bound_text = "" if bound is None else f"{'at least' if bound == 'min' else 'at most'} {limit:g}"
+            result = verdict(value, bound, limit) if not problem else f"failed to run: {problem}"
+            lines += [f"   * - {name}", f"     - {bench}", f"     - {figure}", f"     - {shown}",
+                      f"     - {bound_text}", f"     - {result}"]
+    return lines
+
+
+def corners_text():
+    lines = []
+    for name, entry in CASES.items():
+        lines.append(f"   * - {name}\n     - {entry['process']}\n     - {entry['temp']:g}\n     - {entry['vdd']:g}\n"
+                     f"     - {entry['params']['dvdd']:g}\n     - {entry['res']}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.rst"))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "crossings"))
+    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    arguments = parser.parse_args()
+    jobs = [(bench, name, Path(arguments.folder) / name / bench) for name in CASES for bench in CHECKS]
+    with ProcessPoolExecutor(arguments.jobs) as pool:
+        found = {(bench, name): (figures, problem) for bench, name, figures, problem in pool.map(run_one, jobs)}
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    today = datetime.date.today().isoformat()
+    text = ["Corner crossings", "================", "",
+            f".. generated by tools/crossings.py (make crossings) from a run on commit {commit}"
+            f"{' with uncommitted changes' if dirty else ''}, {today}", "",
+            "Each block's shortest bench was run once on the schematics at the crossings of the specification's "
+            "ranges, outside CI. The cases below name the kit's MOS section, the temperature (C), AVDD and DVDD (V), "
+            "and the section of rsil, MIM and HBT.", "",
+            ".. list-table::", "   :header-rows: 1", "", "   * - Case", "     - MOS", "     - Temperature",
+            "     - AVDD", "     - DVDD", "     - Passives", *corners_text(), "",
+            f"Figures of run {commit}, {today} (schematic):", "", *table(found), ""]
+    Path(arguments.out).write_text("\n".join(text))
+    misses = [key for key, (figures, problem) in found.items() if problem or any(
+        verdict(figures.get(figure), bound, limit) in ("missed", "no figure") for figure, bound, limit in CHECKS[key[0]])]
+    print(f"crossings: {len(found)} runs, {len(misses)} with a miss or no figure; table in {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
