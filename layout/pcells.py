@@ -1,5 +1,6 @@
 """The kit's PCells, made in plain Python and handed to gdstk as cells of the block's own."""
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -12,7 +13,15 @@ sys.dont_write_bytecode = True
 sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
 
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's PCell library writes preprocessed modules under fixed names in the temp folder and
+# deletes them after import, so two layout scripts at once break each other: give it a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="akeno_pcells_")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 _layout = pya.Layout()
 _layout.dbu = 0.001

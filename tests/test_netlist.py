@@ -69,7 +69,9 @@ def test_noise_groups_take_instances_but_no_wiring_capacitor():
         noise_split.resolve({"pair": ["g:nowhere"]}, TEXT, "akeno_amp", "xcore.xopen.xamp")
 
 
-def test_noise_split_needs_a_netlist_for_net_members(tmp_path, monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+def test_noise_split_needs_a_netlist_for_net_members(tmp_path, capsys):
     assert noise_split.main([str(tmp_path / "none.raw"), "--group", "pair=g:inp"]) == 1
     assert "need --cell" in capsys.readouterr().err
+    assert noise_split.main([str(tmp_path / "none.raw"), "--cell", "akeno_amp=xamp", "--netlist",
+                             str(tmp_path / "missing.spice"), "--group", "pair=g:inp"]) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err

@@ -60,6 +60,10 @@ DECKS = {"ls_delay": "benches/block/ls_delay.sp", "mux_ron": "benches/block/mux_
 OP_GROUPS = [("m1", "g:inn"), ("m2", "g:inp"), ("m5", "g:vbp+n:tail"), ("m6", "g:out1+n:out")]
 NOISE_GROUPS = {"pair": ["g:inp", "g:inn"], "mirror": ["n:s3", "n:s4"]}
 
+# 10 Tohm from every node to ground; without it the operating point of the stability bench
+# failed at fs, -40 C and a 1.7 V input (doc/failures.rst, failure 8)
+SHUNT = ".option rshunt=1e13\n"
+
 
 def run_one(job):
     """Figures of one bench at one case, or the reason it gave none."""
@@ -67,7 +71,7 @@ def run_one(job):
     entry = CASES[name]
     try:
         lists = device_bench.group_lists(AMP.read_text(), "akeno_amp", "xcore.xopen.xamp", OP_GROUPS) if bench == "op" else []
-        deck = device_bench.assemble(ROOT / DECKS[bench], spice.header(entry), None, lists)
+        deck = device_bench.assemble(ROOT / DECKS[bench], spice.header(entry) + SHUNT, None, lists)
         log = spice.run(deck, folder, bench)
         if bench != "noise":
             return bench, name, spice.values(log), ""
@@ -128,7 +132,8 @@ def main():
             f"{' with uncommitted changes' if dirty else ''}, {today}", "",
             "Each block's shortest bench was run once on the schematics at the crossings of the specification's "
             "ranges, outside CI. The cases below name the kit's MOS section, the temperature (C), AVDD and DVDD (V), "
-            "and the section of rsil, MIM and HBT.", "",
+            "and the section of rsil, MIM and HBT. Every run has a 10 Tohm shunt from each node to ground "
+            "(ngspice's rshunt), which lets the operating point converge at fs and -40 C.", "",
             ".. list-table::", "   :header-rows: 1", "", "   * - Case", "     - MOS", "     - Temperature",
             "     - AVDD", "     - DVDD", "     - Passives", *corners_text(), "",
             f"Figures of run {commit}, {today} (schematic):", "", *table(found), ""]

@@ -55,7 +55,6 @@ accepted only below 0.01 % of the total and is then counted with the rest.
 import argparse
 import fnmatch
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -343,7 +342,9 @@ def main(argv=None):
                         help="NAME=INSTANCE[,INSTANCE...], e.g. pair=xamp.xm1,xamp.xm2 (repeat for mirror)")
     parser.add_argument("--cell", help="SUBCKT=INSTANCE.PATH in which group members g:NET (gate on NET) and "
                                         "n:NET (a terminal on NET) are found")
-    parser.add_argument("--netlist", help="file that defines the --cell subcircuit (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--netlist", action="append", default=[],
+                        help="file of the run's netlist, repeated (e.g. run.sp and $SIGNOFF_NETLIST); one must define the "
+                             "--cell subcircuit. A relative name is read from $SIGNOFF_DIR when that is set")
     parser.add_argument("--list", action="store_true",
                         help="print every vector's power at each decade and its slope at 10 kHz instead")
     arguments = parser.parse_args(argv)
@@ -357,14 +358,15 @@ def main(argv=None):
     try:
         if any(":" in pattern for patterns in groups.values() for pattern in patterns):
             cell, equals, path = (arguments.cell or "").partition("=")
-            source = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
-            if not equals or not source:
-                raise NoiseSplitError("members g:NET and n:NET need --cell SUBCKT=PATH and a netlist")
-            try:
-                text = Path(source).read_text()
-            except OSError as problem:
-                raise NoiseSplitError(f"cannot read the netlist {source}: {problem}") from problem
-            groups = resolve(groups, text, cell, path)
+            if not equals or not arguments.netlist:
+                raise NoiseSplitError("members g:NET and n:NET need --cell SUBCKT=PATH and --netlist")
+            texts = []
+            for source in arguments.netlist:
+                try:
+                    texts.append(Path(in_run_folder(source)).read_text())
+                except OSError as problem:
+                    raise NoiseSplitError(f"cannot read the netlist {source}: {problem}") from problem
+            groups = resolve(groups, "\n".join(texts), cell, path)
         runs = [read_raw(in_run_folder(name)) for name in arguments.file]
         if arguments.list:
             for names, values in runs:
