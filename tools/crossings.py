@@ -106,6 +106,21 @@ def table(found):
     return lines
 
 
+def misses_of(found):
+    return [key for key, (figures, problem) in found.items() if problem or any(
+        verdict(figures.get(figure), bound, limit) in ("missed", "no figure") for figure, bound, limit in CHECKS[key[0]])]
+
+
+def miss_lines(found):
+    lines = []
+    for bench, name in misses_of(found):
+        figures, problem = found[(bench, name)]
+        missed = [figure for figure, bound, limit in CHECKS[bench]
+                  if verdict(figures.get(figure), bound, limit) in ("missed", "no figure")]
+        lines.append(f"- {name}, {bench}: {problem or ', '.join(missed)}")
+    return lines or ["- none"]
+
+
 def corners_text():
     lines = []
     for name, entry in CASES.items():
@@ -136,10 +151,12 @@ def main():
             "(ngspice's rshunt), which lets the operating point converge at fs and -40 C.", "",
             ".. list-table::", "   :header-rows: 1", "", "   * - Case", "     - MOS", "     - Temperature",
             "     - AVDD", "     - DVDD", "     - Passives", *corners_text(), "",
-            f"Figures of run {commit}, {today} (schematic):", "", *table(found), ""]
+            f"Figures of run {commit}, {today} (schematic):", "", *table(found), "",
+            "Misses of this run:", "", *miss_lines(found), "",
+            "A case that misses a limit is kept as a sign-off row at its own corner (benches op_crossings, "
+            "ls_crossings and ls_mismatch in signoff/akeno.toml), and an unmet row stands in signoff/pending.", ""]
     Path(arguments.out).write_text("\n".join(text))
-    misses = [key for key, (figures, problem) in found.items() if problem or any(
-        verdict(figures.get(figure), bound, limit) in ("missed", "no figure") for figure, bound, limit in CHECKS[key[0]])]
+    misses = misses_of(found)
     print(f"crossings: {len(found)} runs, {len(misses)} with a miss or no figure; table in {arguments.out}")
     return 0
 
