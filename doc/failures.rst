@@ -26,7 +26,7 @@ Whole-path transients stopped with 'timestep too small' at the IBIAS node, at 0.
 5. M1 keeps 0.22 V at ss_hot and a 0.7 V input
 ----------------------------------------------
 
-M3's source sits 0.7 V above AVSS on R3, and the body effect raises VGS3 from the 0.6 V of the gm/ID table to 0.85 V at ss_hot. M1 then keeps 0.22 V of source-drain voltage at a 0.7 V input, against the 0.25 V budget. A wider M3 (200 and 300 um) gained 20 to 40 mV but put the mirror doublet lower and slowed a 1 V step from 500 to 620 and 760 ns, and a smaller drop across R3 would raise the mirror's share at ff_hot (9.3 % of the 10 % allowed). The first stage still has a gain above 1300 there (M2's gm/gds), and the row m1_headroom stays open.
+M3's source sits 0.7 V above AVSS on R3, and the body effect raises VGS3 from the 0.6 V of the gm/ID table to 0.85 V at ss_hot. M1 then keeps 0.22 V of source-drain voltage at a 0.7 V input, against the 0.25 V budget. A wider M3 (200 and 300 um) gained 20 to 40 mV but put the mirror doublet lower and slowed a 1 V step from 500 to 620 and 760 ns (schematic trials at ss_hot, decks not kept). A smaller drop across R3 would raise the mirror's share at ff_hot, which is 8.95 % of the 10 % allowed in the CI run of commit d1505fe (drawn blocks extracted). The first stage keeps a gain of 1304 there (M2's gm/gds, same run), and the row m1_headroom stays open.
 
 6. Timestep too small at the clock edges of the controller
 ----------------------------------------------------------
@@ -54,3 +54,8 @@ The crossing of slow NMOS, fast PMOS, 85 C, a 3.0 V supply and wcs rsil is the w
 -----------------------------------------
 
 The wake bench first ran its two cases in one deck with a reset between them. The second run of the d_cosim controller reported 'mismatched XSPICE/co-simulator input counts: 5/0' and never raised RDY, because the Icarus image loads once a process. Each case is now a deck of its own (benches/wake.sp and benches/wake_select.sp).
+
+11. Two layout builds at once
+-----------------------------
+
+The kit's PCell library writes preprocessed modules under fixed names in the temp folder and deletes them after import. The sign-off builds the GDS of two planted faults at the same time, and one build stopped with 'No such file or directory: /tmp/via_stack_code_pre.py'. layout/pcells.py now gives the library a temp folder of its own for the import.
