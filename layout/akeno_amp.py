@@ -69,13 +69,10 @@ def number(text):
 
 
 devices = {}
-for line in (ROOT / "cells" / "akeno_amp.spice").read_text().splitlines():
-    words = line.split("$")[0].split()
-    if words and words[0].lower().startswith("x"):
-        values = {key.lower(): value for key, value in (word.split("=") for word in words if "=" in word)}
-        sizes = {key: (int(value) if key in ("ng", "b") else number(value)) for key, value in values.items() if key in ("w", "l", "ng", "b")}
-        sizes.setdefault("ng", 1)
-        devices[words[0].lower()] = sizes
+for name, (model, values) in pcells.schematic("akeno_amp").items():
+    sizes = {key: (int(value) if key in ("ng", "b") else number(value)) for key, value in values.items() if key in ("w", "l", "ng", "b")}
+    sizes.setdefault("ng", 1)
+    devices[name] = sizes
 
 
 def fingers(name):

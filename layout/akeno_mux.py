@@ -33,15 +33,9 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
-def read_sizes(path):
-    sizes = {}
-    for line in path.read_text().splitlines():
-        words = line.split("$")[0].split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        params = dict(word.split("=") for word in words[6:])
-        sizes[words[0].upper()] = (words[5], params["w"], params["l"], int(params.get("ng", 1)))
-    return sizes
+def read_sizes():
+    return {name.upper(): (model, values["w"], values["l"], int(values.get("ng", 1)))
+            for name, (model, values) in pcells.schematic("akeno_mux").items()}
 
 
 class Device:
@@ -203,7 +197,7 @@ def pin(cell, layer, name, x0, y0, x1, y1):
 
 
 def main():
-    sizes = read_sizes(ROOT / "cells" / "akeno_mux.spice")
+    sizes = read_sizes()
     for k in range(1, CHANNELS):
         for device in ("XN1", "XP1", "XN2", "XP2", "XNS"):
             if sizes[f"{device}{k}"] != sizes[f"{device}0"]:

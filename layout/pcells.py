@@ -46,3 +46,15 @@ def make(kind, name, **parameters):
     result = found[name]
     result.flatten()
     return result
+
+
+def schematic(cell):
+    """Instances of a cell's schematic in cells/, as {name: (model, {parameter: text})}, names in lower case."""
+    found = {}
+    for line in (Path(__file__).resolve().parent.parent / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x"):
+            positional = [word for word in words if "=" not in word]
+            found[words[0].lower()] = (positional[-1], dict(word.lower().split("=") for word in words if "=" in word))
+    return found
+
