@@ -33,7 +33,7 @@ M3's source sits 0.7 V above AVSS on R3, and the body effect raises VGS3 from th
 
 With the controller on transistors, the switch, wake, scan and power-up benches stopped with 'timestep too small' at three of the four corners, each time during a 1 ns clock edge, at the bench's clock buffer or inside a flip-flop. The same stop came from 20 toggling kit flip-flops on one clock with nothing else in the deck, and from the controller alone, so the amplifier was not its cause. Once a time point fails, every smaller step fails too, down to 6e-21 s. Gear order 2, tighter or looser tolerances (reltol, abstol, vntol, chgtol, trtol), more iterations, gmin, shunt resistors of 1 and 100 Gohm, wire capacitance on every controller net, faster or slower clock edges, a stronger clock buffer and a maximum step of 0.25 or 0.5 ns each moved the stop to another edge or another corner. A maximum step of 0.1 ns, a tenth of the clock edge, let the 20-flop deck run at all four corners, the controller alone at tt, ss_hot, ff_hot and ss_cold, and the switch bench at tt, ss_hot and ff_hot. The benches in which logic acts now run with that step and the KLU solver, which keeps ss_cold near the time of the other corners (the controller alone at ss_cold did not finish in 25 minutes without it). The cost is CPU time: the scan bench, 10.25 us of the whole path, took 25 minutes of CPU at tt.
 
-The switch, wake and scan benches now run the controller as its Yosys gate netlist in Icarus through d_cosim, with kit buffers on DVDD driving the level shifters, and need no step limit below 1 ns: the switch bench took 8.4 s of CPU at tt against 558 s, and gave the same settling time (430.98 ns) and error (0.049 mV). The power-up bench keeps the controller on transistors with its clock held low at every corner (1 ns steps, 112 s of CPU at tt and 288 s at ss_cold), and runs clocked at 0.1 ns steps at tt only (932 s of CPU). One switch run with the controller on transistors stays at tt (rows settle_by_rdy_gates and rdy_after_settling_gates).
+The switch, wake and scan benches now run the controller as its Yosys gate netlist in Icarus through d_cosim, with kit buffers on DVDD driving the level shifters, and need no step limit below 1 ns: the switch bench took 8.4 s of CPU at tt against 558 s, and gave the same settling time (430.98 ns) and error (0.049 mV). The power-up bench keeps the controller on transistors with its clock held low at every corner (1 ns steps, 112 s of CPU at tt and 288 s at ss_cold), and runs clocked at tt only. There it finishes at 1 ns steps: 260 s of CPU with the extracted amplifier and mux, against 932 s at 0.1 ns with the schematics, and no switch closes in either. One switch run with the controller on transistors stays at tt (rows settle_by_rdy_gates and rdy_after_settling_gates).
 
 7. Level shifter latch at its switching limit
 ---------------------------------------------
