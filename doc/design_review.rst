@@ -20,7 +20,7 @@ The plan was reviewed before the design, by reading it against the specification
    * - 2
      - The mirror node and M6's gate disagree, so either the systematic offset or M6's saturation fails.
      - high
-     - M6 is sized for a VGS 0.2 V under VM at ss_hot, with VM taken from an operating point of M3 on its degeneration, body effect included (case 18). That keeps M6 saturated at a 0.7 V output, and the first stage's gain (M2 gm/gds of 1304 at ss_hot in the CI run of d1505fe) books the difference as offset.
+     - M6 is sized for a VGS 0.2 V under VM at ss_hot, with VM taken from an operating point of M3 on its degeneration, body effect included (case 18). That keeps M6 saturated at a 0.7 V output, and the first stage's gain (M2 gm/gds of 1304 at ss_hot in the CI run of 0a0158c) books the difference as offset.
      - offset bench without mismatch at every corner (row offset_systematic, 0.3 mV); op bench row m6_saturation
    * - 3
      - The noise shares fail at ss_cold, and the noise table assumed a gm1 that the current budget did not build.

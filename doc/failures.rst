@@ -26,7 +26,7 @@ Whole-path transients stopped with 'timestep too small' at the IBIAS node, at 0.
 5. M1 keeps 0.22 V at ss_hot and a 0.7 V input
 ----------------------------------------------
 
-M3's source sits 0.7 V above AVSS on R3, and the body effect raises VGS3 from the 0.6 V of the gm/ID table to 0.85 V at ss_hot. M1 then keeps 0.22 V of source-drain voltage at a 0.7 V input, against the 0.25 V budget. A wider M3 (200 and 300 um) gained 20 to 40 mV but put the mirror doublet lower and slowed a 1 V step from 500 to 620 and 760 ns (schematic trials at ss_hot, decks not kept). A smaller drop across R3 would raise the mirror's share at ff_hot, which is 8.95 % of the 10 % allowed in the CI run of commit d1505fe (drawn blocks extracted). The first stage keeps a gain of 1304 there (M2's gm/gds, same run), and the row m1_headroom stays open.
+M3's source sits 0.7 V above AVSS on R3, and the body effect raises VGS3 from the 0.6 V of the gm/ID table to 0.85 V at ss_hot. M1 then keeps 0.22 V of source-drain voltage at a 0.7 V input, against the 0.25 V budget. A wider M3 (200 and 300 um) gained 20 to 40 mV but put the mirror doublet lower and slowed a 1 V step from 500 to 620 and 760 ns (schematic trials at ss_hot, decks not kept). A smaller drop across R3 would raise the mirror's share at ff_hot, which is 8.95 % of the 10 % allowed in the CI run of commit 0a0158c (drawn blocks extracted). The first stage keeps a gain of 1304 there (M2's gm/gds, same run), and the row m1_headroom stays open.
 
 6. Timestep too small at the clock edges of the controller
 ----------------------------------------------------------

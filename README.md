@@ -16,7 +16,7 @@ Akeno is the analog input path of a precision sensor ADC, built as a hard macro 
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25: `.ci/run` on a clean clone of commit d1505fe with an empty HOME (signoff 1.6c). It printed SIGNOFF PASS for signoff/akeno_amp.toml and signoff/akeno_mux.toml and SIGNOFF OPEN for signoff/akeno.toml, and took 28 minutes of wall time on 8 cores and 79.0 CPU-minutes. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value.
+The figures below come from the CI run of 2026-12-25: `.ci/run` on a clean clone of commit 0a0158c with an empty HOME (signoff 1.6c). It printed SIGNOFF PASS for signoff/akeno_amp.toml and signoff/akeno_mux.toml and SIGNOFF OPEN for signoff/akeno.toml, and took 16 minutes of wall time on 8 cores and 58.2 CPU-minutes. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value.
 
 The amplifier and the mux switches are drawn, so signoff/akeno.toml simulates their extractions (capacitance only) while the clamps, bias, level shifters and kit standard cells stay schematic. That view is called "drawn blocks extracted" below. signoff/akeno_amp.toml and signoff/akeno_mux.toml judge one locked row on each drawn block alone, with the rest of the path as schematic.
 
@@ -79,24 +79,24 @@ From the same run. Each ngspice run is single-threaded, so its time is taken fro
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| powerup_clocked (0.1 ns steps, tt) | 1 | 23.9 |
-| powerup (clock held, 1 ns steps) | 4 | 15.6 |
-| switch_gates (controller on transistors, tt) | 1 | 13.6 |
-| scan | 4 | 5.1 |
-| noise | 4 | 3.1 |
-| switch | 4 | 2.0 |
-| offset | 34 | 1.8 |
-| wake_select | 4 | 1.5 |
-| wake | 4 | 1.3 |
-| ls_delay | 4 | 1.4 |
-| noise (akeno_mux.toml) | 4 | 1.2 |
-| powerdown | 4 | 1.0 |
+| powerup (clock held, 1 ns steps) | 4 | 13.9 |
+| switch_gates (controller on transistors, 0.1 ns steps, tt) | 1 | 12.9 |
+| scan | 4 | 5.4 |
+| powerup_clocked (1 ns steps, tt) | 1 | 4.6 |
+| noise | 4 | 3.3 |
+| switch | 4 | 2.1 |
+| offset | 34 | 1.7 |
+| wake_select | 4 | 1.7 |
+| wake | 4 | 1.5 |
+| ls_delay | 4 | 1.3 |
+| powerdown | 4 | 1.1 |
+| stability, both configurations | 8 | 1.1 |
+| noise (akeno_mux.toml) | 4 | 1.0 |
 | faults (three) | 3 | 1.0 |
 | ls_mismatch | 12 samples | 0.8 |
-| stability, both configurations | 8 | 1.0 |
-| overload, psrr, op, supply, ls_crossings, op_crossings, ctrl_sim | 16 | 1.7 |
+| overload, psrr, op, supply, ls_crossings, op_crossings, ctrl_sim | 16 | 1.8 |
 | build, tests, rule script, DRC, LVS, extraction, sign-off | | 3.0 |
-| total, as printed by .ci/run | | 79.0 |
+| total, as printed by .ci/run | | 58.2 |
 
 ## Ports
 
