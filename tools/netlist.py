@@ -19,10 +19,6 @@ class Device:
     def gate(self):
         return self.nodes[1] if self.model in MOS else None
 
-    @property
-    def channel(self):
-        return {self.nodes[0], self.nodes[2]} if self.model in MOS else set()
-
 
 def logical_lines(text):
     """Lines with '+' continuations joined and comments dropped."""
