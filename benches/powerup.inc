@@ -5,23 +5,7 @@
 * order 1 brings AVDD up first, order 2 DVDD
 vavdd avdd 0 pwl(0 0 {ta} 0 {ta+1u} {vdd})
 vdvdd dvdd 0 pwl(0 0 {td} 0 {td+1u} {dvdd})
-* the 10 uA reference with 100 Mohm of output resistance; an ideal source left the operating point
-* unsolved at fs and -40 C (doc/failures.rst)
-ib 0 ibias 10u
-rib ibias 0 100meg
-vsrc0 src0 0 {vp0}
-vsrc1 src1 0 {vp1}
-vsrc2 src2 0 {vp2}
-vsrc3 src3 0 {vp3}
-rsrc0 src0 pad0 1k
-rsrc1 src1 pad1 1k
-rsrc2 src2 pad2 1k
-rsrc3 src3 pad3 1k
-cpad0 pad0 0 2p
-cpad1 pad1 0 2p
-cpad2 pad2 0 2p
-cpad3 pad3 0 2p
-cload out 0 4p
+.include pads.inc
 
 * reset follows the core supply, enable low
 xbrst rst_n dvdd dvdd 0 sg13g2_buf_1
@@ -45,7 +29,7 @@ foreach order 1 2
     alterparam td = 10n
   end
   reset
-  tran 5n 3u 0 $&max_step
+  tran 5n 3u 0 1n
   let half = v(avdd)/2
   let powered = v(avdd) gt 1
   let pd_low = vecmax((half - v(xdut.xcore.xopen.pd_a))*powered)

@@ -2,11 +2,8 @@ Akeno power-up with the analog supply first and with the core supply first, cloc
 .include ../cells/akeno.spice
 
 * A converter holds its clock while its own supply comes up. With the clock held the bench finishes
-* at a 1 ns step; at every corner the kit flip-flops need 0.1 ns only while they toggle.
+* at 1 ns steps at every corner, where a running clock stopped ngspice at ss_cold (doc/failures.rst, failure 6).
 xtclk clk dvdd 0 sg13g2_tielo
 
-.control
-let max_step = 1n
-.endc
 .include powerup.inc
 .end
