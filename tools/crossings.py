@@ -111,9 +111,9 @@ def misses_of(found):
         verdict(figures.get(figure), bound, limit) in ("missed", "no figure") for figure, bound, limit in CHECKS[key[0]])]
 
 
-def miss_lines(found):
+def miss_lines(found, misses):
     lines = []
-    for bench, name in misses_of(found):
+    for bench, name in misses:
         figures, problem = found[(bench, name)]
         missed = [figure for figure, bound, limit in CHECKS[bench]
                   if verdict(figures.get(figure), bound, limit) in ("missed", "no figure")]
@@ -139,6 +139,7 @@ def main():
     with ProcessPoolExecutor(arguments.jobs) as pool:
         found = {(bench, name): (figures, problem) for bench, name, figures, problem in pool.map(run_one, jobs)}
 
+    misses = misses_of(found)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     today = datetime.date.today().isoformat()
@@ -152,11 +153,10 @@ def main():
             ".. list-table::", "   :header-rows: 1", "", "   * - Case", "     - MOS", "     - Temperature",
             "     - AVDD", "     - DVDD", "     - Passives", *corners_text(), "",
             f"Figures of run {commit}, {today} (schematic):", "", *table(found), "",
-            "Misses of this run:", "", *miss_lines(found), "",
+            "Misses of this run:", "", *miss_lines(found, misses), "",
             "A case that misses a limit is kept as a sign-off row at its own corner (benches op_crossings, "
             "ls_crossings and ls_mismatch in signoff/akeno.toml), and an unmet row stands in signoff/pending.", ""]
     Path(arguments.out).write_text("\n".join(text))
-    misses = misses_of(found)
     print(f"crossings: {len(found)} runs, {len(misses)} with a miss or no figure; table in {arguments.out}")
     return 0
 
