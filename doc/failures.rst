@@ -26,7 +26,7 @@ Whole-path transients stopped with 'timestep too small' at the IBIAS node, at 0.
 5. M1 keeps 0.22 V at ss_hot and a 0.7 V input
 ----------------------------------------------
 
-M3's source sits 0.7 V above AVSS on R3, and the body effect raises VGS3 from the 0.6 V of the gm/ID table to 0.85 V at ss_hot. M1 then keeps 0.22 V of source-drain voltage at a 0.7 V input, against the 0.25 V budget. A wider M3 (200 and 300 um) gained 20 to 40 mV but put the mirror doublet lower and slowed a 1 V step from 500 to 620 and 760 ns (schematic trials at ss_hot, decks not kept). A smaller drop across R3 would raise the mirror's share at ff_hot, which is 8.95 % of the 10 % allowed in the CI run of commit 0a0158c (drawn blocks extracted). The first stage keeps a gain of 1304 there (M2's gm/gds, same run), and the row m1_headroom stays open.
+M3's source sat 0.7 V above AVSS on R3, and the body effect raised VGS3 from the 0.6 V of the gm/ID table to 0.85 V at ss_hot. M1 then kept 0.22 V of source-drain voltage at a 0.7 V input, against the 0.25 V budget. A wider M3 (200 and 300 um) gained 20 to 40 mV but put the mirror doublet lower and slowed a 1 V step from 500 to 620 and 760 ns (schematic trials at ss_hot, decks not kept). R3 and R4 cut to 90 % of their length (l=45u, b=74) gave M1 0.31 V and a mirror share of 9.71 % at ff_hot, and cut to 80 % gave 0.40 V but 10.68 %, past the 10 % allowed (signoff sim of the op bench at ss_hot and the noise bench at ff_hot, schematic). tools/size_amp.py now sets the drop across R3 to 0.63 V at ss_hot and keeps 75 legs, which the interleaved layout needs as an odd count, so each leg is 45.5 um. With VM lower it widens M6 to 12 um and shortens Rz to 200 um. On the schematic M1 then keeps 0.302 V at ss_hot and the mirror takes 9.62 % at ff_hot (signoff sim of the op and noise benches).
 
 6. Timestep too small at the clock edges of the controller
 ----------------------------------------------------------
@@ -48,7 +48,7 @@ At fs, -40 C and 3.6 V the operating point of the core failed with 'timestep too
 9. M1 out of saturation at sf, 85 C and wcs rsil
 ------------------------------------------------
 
-The crossing of slow NMOS, fast PMOS, 85 C, a 3.0 V supply and wcs rsil is the worst case for the mirror node: VGS3 and I·R3 are both at their highest while the pair's source sits lowest. At a 0.7 V input M1 keeps 0.169 V of source-drain voltage and 0.041 V of saturation margin (op_crossings bench, extracted amplifier) against the 0.05 V of row m1_saturation. The first stage keeps a gain of 1220 there. The mends tried for failure 5 apply here too, and none is in the design, so row m1_saturation_sf_hot stays on signoff/pending with failure 5's row m1_headroom.
+The crossing of slow NMOS, fast PMOS, 85 C, a 3.0 V supply and wcs rsil is the worst case for the mirror node: VGS3 and I·R3 are both at their highest while the pair's source sits lowest. At a 0.7 V input M1 kept 0.169 V of source-drain voltage and 0.041 V of saturation margin (op_crossings bench, extracted amplifier) against the 0.05 V of row m1_saturation. The shorter R3 of failure 5 mends it: on the schematic M1 keeps 0.250 V and a margin of 0.123 V there (signoff sim of op_crossings), and row m1_saturation_sf_hot keeps the case.
 
 10. One co-simulated controller a process
 -----------------------------------------

@@ -12,6 +12,10 @@ import spice  # noqa: E402
 
 TABLES = spice.ROOT / "build" / "gmid"
 
+# R3 and R4 are meanders of 0.5 um rsil legs. The count stays odd, because the layout interleaves the two
+# and takes one end of each to the mirror and the other to the ground tie on opposite sides.
+LEGS = 75
+
 
 @dataclass
 class DesignPoint:
@@ -20,7 +24,7 @@ class DesignPoint:
     pair_l_um: float = 2.0          # gate area against flicker, traded with its gate load on OUT
     mirror_gm_id: float = 13.0      # weak inversion keeps VGS3 low
     mirror_l_um: float = 4.0        # area against the mirror's flicker
-    degeneration_v: float = 0.70    # I*R3 at ss_hot, the mirror's share against M1's headroom
+    degeneration_v: float = 0.63    # I*R3 at ss_hot, the mirror's share against M1's headroom
     stage2_ua: float = 200.0
     m6_below_vm_v: float = 0.20     # VGS6 under VM at ss_hot keeps M6 saturated at a 0.7 V output
     stage2_l_um: float = 1.0
@@ -72,11 +76,11 @@ def rsil_ohm_per_square(corner):
     return float(found[1]) / 10e-6 / 100
 
 
-def mirror_node(corner, width, length, segments, current):
+def mirror_node(corner, width, length, leg, current):
     """VM of the diode M3 on its rsil degeneration, body effect included, from one op point."""
     deck = (f"* mirror node\n{spice.header(corner)}"
             f"xm3 vm vm s3 0 sg13_hv_nmos w={width}u l={length:g}u ng={width // 10}\n"
-            f"xr3 s3 0 0 rsil w=0.5u l=50u b={segments - 1}\n"
+            f"xr3 s3 0 0 rsil w=0.5u l={leg:g}u b={LEGS - 1}\n"
             f"im 0 vm {current}\n.control\nop\nprint v(vm)\n.endc\n.end\n")
     log = spice.run(deck, spice.ROOT / "build" / "size" / corner, "mirror")
     found = re.search(r"(?m)^v\(vm\) = (\S+)", log)
@@ -101,8 +105,8 @@ def size(point):
     # mirror in weak inversion, degeneration from the drop at ss_hot
     mirror_w = 10 * round(pair_id / at_gm_id(nhot, point.mirror_l_um, point.mirror_gm_id, "id_w") / 10)
     r3 = point.degeneration_v / pair_id
-    segments = round(r3 / rsil_ohm_per_square("ss_hot") * 0.5 / 50)
-    vm = mirror_node("ss_hot", mirror_w, point.mirror_l_um, segments, pair_id)
+    leg = round(r3 / rsil_ohm_per_square("ss_hot") * 0.5 / LEGS * 2) / 2
+    vm = mirror_node("ss_hot", mirror_w, point.mirror_l_um, leg, pair_id)
 
     # second stage: VGS6 a set step under VM at ss_hot; the first stage's gain books the rest as offset
     stage2_id = point.stage2_ua * 1e-6
@@ -121,7 +125,7 @@ def size(point):
     return {
         "m1_m2": f"w={pair_w}u l={point.pair_l_um:g}u ng={pair_w // 20}",
         "m3_m4": f"w={mirror_w}u l={point.mirror_l_um:g}u ng={mirror_w // 10}",
-        "r3_r4": f"w=0.5u l=50u b={segments - 1}",
+        "r3_r4": f"w=0.5u l={leg:g}u b={LEGS - 1}",
         "m5": f"w={unit_w * point.tail_ua / point.bias_ua:g}u l={point.source_l_um:g}u",
         "m6": f"w={m6_w}u l={point.stage2_l_um:g}u",
         "m7": f"w={unit_w * point.stage2_ua / point.bias_ua:g}u l={point.source_l_um:g}u",
