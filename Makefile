@@ -3,17 +3,18 @@ CORNERS := tt ss_cold ss_hot ff_hot
 TABLES := $(foreach corner,$(CORNERS),build/gmid/nmos_$(corner).csv build/gmid/pmos_$(corner).csv)
 CONTROLLER := build/ctrl/akeno_ctrl.spice
 COSIM := build/ctrl/akeno_ctrl.vvp
+MODEL := build/model/akeno.osdi
 CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 DRAWN := akeno_amp akeno_mux
 GDS := $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 PLOTS := $(foreach cell,$(DRAWN),doc/plots/$(cell).png)
 CONFIGS := akeno_amp akeno_mux akeno
 
-.PHONY: all views check signoff pending deps sizes gate-sim rules plots crossings clean
+.PHONY: all views check signoff pending deps sizes gate-sim rules plots crossings model-records flow clean
 
 all: views plots signoff
 
-views: deps $(TABLES) $(CONTROLLER) $(COSIM) sizes $(GDS)
+views: deps $(TABLES) $(CONTROLLER) $(COSIM) $(MODEL) sizes $(GDS)
 
 deps: build/.deps
 
@@ -34,6 +35,10 @@ $(CONTROLLER): build/ctrl/akeno_ctrl.v tools/gate_spice.py
 $(COSIM): benches/akeno_ctrl_cosim.v build/ctrl/akeno_ctrl.v
 	iverilog -g2012 -o $@ -s akeno_ctrl_cosim $^ $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v 2> $@.log \
 		|| { cat $@.log; exit 1; }
+
+$(MODEL): model/akeno.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 build/gds/%.gds: layout/%.py layout/pcells.py cells/%.spice build/.deps
 	$(PYTHON) layout/$*.py
@@ -71,3 +76,11 @@ clean:
 # outside CI: each block's shortest bench at the crossings of the ranges
 crossings: views
 	$(PYTHON) tools/crossings.py
+
+# outside CI: the model's long records from the model cards of the last sign-off run of akeno.toml
+model-records: views
+	$(PYTHON) tools/model_records.py
+
+# the controller's flow alone, as the ctrl_flow bench runs it
+flow:
+	$(PYTHON) flow/run.py

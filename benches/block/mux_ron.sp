@@ -34,6 +34,7 @@ meas dc ron_0v7 find ron at=0.7
 meas dc ron_1v0 find ron at=1.0
 meas dc ron_1v7 find ron at=1.7
 meas dc ron_max max ron
+meas dc rpath_1v0 find rpath at=1.0
 meas dc rpath_max max rpath
 
 * capacitance seen from vin, 1 mhz

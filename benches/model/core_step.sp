@@ -1,0 +1,13 @@
+Akeno core channel switch from a 0.7 V pad to a 1.7 V pad for the behavioural model fit
+.include ../../cells/akeno_core.spice
+.include step_sources.inc
+xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd 0 akeno_core
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+tran 0.2n 4u 0 1n
+wrdata step_transistor.txt v(out)
+.endc
+.end

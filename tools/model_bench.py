@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""Fit the Verilog-A model (model/akeno.va) to the transistors of the run's netlist at one corner,
+run it through the same benches, and print how closely it follows them.
+
+The transistor decks take every block from $SIGNOFF_NETLIST: the schematic copies that
+akeno_core.spice includes are dropped, and a run in which ngspice reports a subcircuit defined
+twice fails. pair_fingers counts the pair's finger devices there, which tells an extraction from the
+schematic. Noise is fitted below 300 Hz and above 50 kHz, and supply gain away from 10 kHz and
+1 MHz, so the figures at those frequencies are predictions of the model, not fitted points.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import device_bench  # noqa: E402
+import model_fit  # noqa: E402
+import netlist  # noqa: E402
+import noise_split  # noqa: E402
+import settle  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "model" / "akeno.osdi"
+SOURCE = ROOT / "model" / "akeno.va"
+
+NOISE_BANDS = [(50, 300), (50e3, 300e3)]
+SUPPLY_BANDS = [(10, 3e3), (30e3, 300e3), (3e6, 10e6)]
+LOOP_HIGHEST = 30e6
+PAD_FREQUENCY = 1e5
+SOURCE_OHMS, BOARD_FARADS = 1e3, 2e-12
+STEP_START, STEP_TARGET, TOLERANCE = 100e-9, 1.7, 1e-3
+SLOT, BREAK_CYCLE, CLOCK, READY_CYCLES = 2e-6, 50e-9, 50e-9, 19
+
+
+LOOP = ("a0", "gbw", "fp2", "fdoublet_pole", "fdoublet_zero")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def transistors(deck, header, cells, folder):
+    """Log of a transistor deck run on the run's netlist, refused if a schematic copy took part."""
+    log = spice.run(device_bench.assemble(deck, header, cells), folder, Path(deck).stem)
+    if netlist.has_redefinition(log):
+        raise BenchError(f"{Path(deck).name}: ngspice saw a subcircuit defined twice, so the run is not the run's netlist")
+    return log
+
+
+def behavioural(deck, card, folder, corner):
+    """Log of a model deck with the fitted model card and the corner's supplies and temperature."""
+    title, _, body = spice.inline(deck).partition("\n")
+    settings = f".temp {corner['temp']}\n.param vdd={corner['vdd']} dvdd={corner['dvdd']}\n"
+    return spice.run(f"{title}\n{settings}{card}\n{body}", folder, Path(deck).stem, osdi=[OSDI])
+
+
+def dc_errors(log):
+    found = re.findall(r"(?m)^dc_error_([\d.]+) = (\S+)", log)
+    if len(found) != 3:
+        raise BenchError(f"expected three dc errors, found {len(found)}")
+    return [float(level) for level, _ in found], [float(error) for _, error in found]
+
+
+def input_noise(path):
+    names, values = noise_split.read_raw(path)
+    for name in ("frequency", "inoise_spectrum"):
+        if names.count(name) != 1:
+            raise BenchError(f"{path} has no single vector {name}")
+    return values[:, names.index("frequency")], values[:, names.index("inoise_spectrum")]
+
+
+def step_record(path):
+    time, vectors = settle.read_wrdata(path)
+    return time, vectors[2][1]
+
+
+def fit(folder, log_ac, log_step, log_mux):
+    """Model parameters from the transistor records in folder."""
+    frequency, density = input_noise(folder / "noise_transistor.raw")
+    white, flicker, exponent = model_fit.fit_noise(frequency, density, NOISE_BANDS)
+
+    frequency, vectors = model_fit.read_complex(folder / "supply_transistor.txt")
+    k_supply, fz_supply, fp_supply = model_fit.fit_supply(frequency, vectors["v(out)"], SUPPLY_BANDS)
+
+    frequency, vectors = model_fit.read_complex(folder / "loop_transistor.txt")
+    a0, gbw, fp2, doublet_pole, doublet_zero = model_fit.fit_loop(frequency, vectors["loop"], LOOP_HIGHEST)
+
+    mux = spice.values(log_mux)
+    if "rpath_1v0" not in mux or "cvin_sel_ff" not in mux:
+        raise BenchError("the mux deck printed no rpath_1v0 or cvin_sel_ff")
+    ron, cin = mux["rpath_1v0"], mux["cvin_sel_ff"] * 1e-15
+    frequency, vectors = model_fit.read_complex(folder / "closed_transistor.txt")
+    pad, source = vectors["v(pad0)"], vectors["v(src0)"]
+    omega = 2 * math.pi * frequency
+    admittance = ((source - pad) / SOURCE_OHMS - 1j * omega * BOARD_FARADS * pad) / pad
+    ctotal = model_fit.interpolate_log(frequency, admittance.imag / omega, PAD_FREQUENCY)
+    if ctotal <= cin:
+        raise BenchError(f"pad capacitance {ctotal:.3g} F is not above the mux's {cin:.3g} F")
+
+    levels, errors = dc_errors(log_ac)
+    vos, vos_slope, vos_curve, vcentre = model_fit.dc_error(levels, errors)
+
+    time, out = step_record(folder / "step_transistor.txt")
+    slew = model_fit.slew_rate(time, out, 0.9, 1.5)
+
+    current = spice.values(log_ac).get("iavdd")
+    if current is None:
+        raise BenchError("the transistor deck printed no supply current")
+    return {"cpad": ctotal - cin, "ron": ron, "cin": cin, "a0": a0, "gbw": gbw, "fp2": fp2, "slew_rate": slew,
+            "fdoublet_pole": doublet_pole, "fdoublet_zero": doublet_zero, "noise_white": white,
+            "noise_flicker": flicker, "flicker_exponent": exponent, "vos": vos, "vos_slope": vos_slope,
+            "vos_curve": vos_curve, "vcentre": vcentre, "k_supply": k_supply, "fz_supply": fz_supply,
+            "fp_supply": fp_supply, "iactive": current}
+
+
+def refine_settling(parameters, corner, folder):
+    """Doublet pole and zero refitted to the transistor's step from its first pass through the target.
+
+    The loop fit places the doublet by the phase around the crossing, which left the slow part of the
+    settling up to a fifth longer than on the transistors, so the step itself sets the two. Each
+    difference is taken relative to the transistor's distance from the target plus 1 mV, so the tail
+    near the 1 mV band counts as much as the overshoot. A coarse grid comes first, because the error
+    has more than one minimum, then a local fit from its best point.
+    """
+    time, out = step_record(folder / "step_transistor.txt")
+    late = time >= time[np.argmax(out >= STEP_TARGET)]
+    instants, target = time[late], out[late]
+    weight = 1 / (np.abs(target - STEP_TARGET) + TOLERANCE)
+    trial = folder / "refine"
+
+    def residual(x):
+        values = dict(parameters, fdoublet_pole=math.exp(x[0]), fdoublet_zero=math.exp(x[0] + x[1]))
+        behavioural(DECKS / "model_step.sp", card(values, corner["vdd"]), trial, corner)
+        model_time, model_out = step_record(trial / "step_model.txt")
+        return (np.interp(instants, model_time, model_out) - target) * weight
+
+    grid = [(math.log(pole), math.log(ratio)) for pole in np.geomspace(0.5e6, 10e6, 12)
+            for ratio in np.geomspace(0.5, 3, 9)]
+    start = min(grid, key=lambda x: float(np.sum(residual(x) ** 2)))
+    done = least_squares(residual, start, diff_step=0.02, max_nfev=60)
+    if not done.success:
+        raise BenchError(f"settling fit failed: {done.message}")
+    return dict(parameters, fdoublet_pole=math.exp(done.x[0]), fdoublet_zero=math.exp(done.x[0] + done.x[1]))
+
+
+def card(parameters, vdd):
+    values = " ".join(f"{name}={value:.8g}" for name, value in {**parameters, "vdd_nominal": vdd}.items())
+    return f".model akeno_fit akeno_model {values}"
+
+
+def compare(folder, parameters):
+    """Agreement of the model with the transistors, from the records of both in folder."""
+    figures = {}
+    frequency, density = input_noise(folder / "noise_transistor.raw")
+    transistor = model_fit.interpolate_log(frequency, density, 1e4)
+    frequency, density = input_noise(folder / "noise_model.raw")
+    model = model_fit.interpolate_log(frequency, density, 1e4)
+    figures["transistor_vn_10k_nv"] = transistor * 1e9
+    figures["model_vn_10k_nv"] = model * 1e9
+    figures["noise_err_db"] = 20 * math.log10(model / transistor)
+
+    for name, at in (("10k", 1e4), ("1m", 1e6)):
+        rejection = {}
+        for view in ("transistor", "model"):
+            frequency, vectors = model_fit.read_complex(folder / f"supply_{view}.txt")
+            gain = model_fit.interpolate_log(frequency, np.log10(np.abs(vectors["v(out)"])), at)
+            rejection[view] = -20 * gain
+        figures[f"model_psrr_{name}_db"] = rejection["model"]
+        figures[f"psrr_err_{name}_db"] = rejection["model"] - rejection["transistor"]
+
+    frequency, vectors = model_fit.read_complex(folder / "loop_transistor.txt")
+    figures["transistor_crossing_mhz"], figures["transistor_pm_deg"] = model_fit.crossing(frequency, vectors["loop"])
+    figures["transistor_crossing_mhz"] /= 1e6
+    model_loop = model_fit.loop_gain([parameters[name] for name in LOOP], frequency)
+    figures["model_crossing_mhz"], figures["model_pm_deg"] = model_fit.crossing(frequency, model_loop)
+    figures["model_crossing_mhz"] /= 1e6
+
+    settling = {}
+    for view in ("transistor", "model"):
+        time, out = step_record(folder / f"step_{view}.txt")
+        settling[view] = settle.settle_time(time, out, STEP_TARGET, TOLERANCE, STEP_START) * 1e9
+    figures["transistor_settle_ns"] = settling["transistor"]
+    figures["model_settle_ns"] = settling["model"]
+    figures["settle_err_pct"] = 100 * (settling["model"] / settling["transistor"] - 1)
+    return figures
+
+
+def scan_error(path):
+    """Worst |OUT - source| at the converter's clock edges from RDY to the end of each slot."""
+    time, vectors = settle.read_wrdata(path)
+    out = vectors[2][1]
+    sources = [vectors[column][1] for column in (3, 4, 5, 6)]
+    worst = 0.0
+    slots = int(round(time[-1] / SLOT))
+    if slots < 4:
+        raise BenchError(f"the scan record holds {slots} slots, fewer than one round")
+    for slot in range(slots):
+        start = slot * SLOT
+        instants = np.arange(start + READY_CYCLES * CLOCK, start + SLOT - 1e-12, CLOCK)
+        target = np.interp(instants, time, sources[slot % 4])
+        errors = settle.error_at(time, out, instants, target)
+        worst = max(worst, float(np.max(np.abs(errors))))
+    return worst * 1e3
+
+
+def corner_from_environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                 "SIGNOFF_DVDD", "SIGNOFF_TEMP") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run it as a sign-off command bench")
+    return {"vdd": float(os.environ["SIGNOFF_VDD"]), "dvdd": float(os.environ["SIGNOFF_DVDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"])}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--scan", action="store_true", help="run the long four-channel scan on the fitted model")
+    arguments = parser.parse_args(argv)
+    try:
+        corner = corner_from_environment()
+        if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+            raise BenchError(f"{OSDI} is missing or older than {SOURCE}; run make")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = f".include {os.environ['SIGNOFF_HEADER']}\n"
+        cells = os.environ["SIGNOFF_NETLIST"]
+
+        found = netlist.devices(Path(cells).read_text(), "akeno_amp")
+        fingers = [device for device in found if device.model in netlist.MOS and device.gate in ("inp", "inn")]
+        if not fingers:
+            raise BenchError("no transistor of akeno_amp has its gate on inp or inn")
+
+        log_ac = transistors(DECKS / "core_ac.sp", header, cells, folder)
+        log_step = transistors(DECKS / "core_step.sp", header, cells, folder)
+        log_mux = transistors(ROOT / "benches" / "block" / "mux_ron.sp", header, cells, folder)
+        parameters = refine_settling(fit(folder, log_ac, log_step, log_mux), corner, folder)
+        model_card = card(parameters, corner["vdd"])
+        (folder / "model_card.spice").write_text(model_card + "\n")
+
+        printed = {"pair_fingers": len(fingers)}
+        if arguments.scan:
+            behavioural(DECKS / "model_scan.sp", model_card, folder, corner)
+            printed["worst_err_mv"] = scan_error(folder / "scan_model.txt")
+        else:
+            behavioural(DECKS / "model_ac.sp", model_card, folder, corner)
+            behavioural(DECKS / "model_step.sp", model_card, folder, corner)
+            printed.update(compare(folder, parameters))
+    except (OSError, BenchError, model_fit.FitError, netlist.NetlistError, noise_split.NoiseSplitError,
+            settle.SettleError, spice.SpiceError) as problem:
+        print(f"model_bench: {problem}", file=sys.stderr)
+        return 1
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
