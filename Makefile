@@ -10,9 +10,9 @@ GDS := $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 PLOTS := $(foreach cell,$(DRAWN),doc/plots/$(cell).png)
 CONFIGS := akeno_amp akeno_mux akeno
 
-.PHONY: all views check signoff pending deps sizes gate-sim rules plots crossings model-records flow clean
+.PHONY: all views check signoff pending deps sizes gate-sim rules plots crossings model-records flow datasheet clean
 
-all: views plots signoff
+all: views plots signoff datasheet
 
 views: deps $(TABLES) $(CONTROLLER) $(COSIM) $(MODEL) sizes $(GDS)
 
@@ -62,6 +62,11 @@ doc/plots/%.png: build/gds/%.gds layout/plot.py
 signoff: views
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# tables and plots of doc/datasheet.rst from the last sign-off runs
+datasheet:
+	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/datasheet.py
 
 pending:
 	@echo "signoff/pending:"

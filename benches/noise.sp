@@ -6,15 +6,25 @@ Akeno input-referred noise from the selected pad
 xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd 0 akeno_core
 
 * one spectrum at each end of the input range and at mid-range; the post script reports the worse
+* the mid-range spectrum spans 10 Hz to 10 MHz for the datasheet, the ends only the decades around 10 kHz to save CPU time
 .control
 set filetype=ascii
+set wr_singlescale
+set wr_vecnames
 foreach level 0.7 1.0 1.7
   alterparam vp0 = $level
   reset
   op
-  noise v(out) vsrc0 dec 10 1k 100k 1
+  set start = 1k
+  set stop = 100k
+  if $level = 1.0
+    set start = 10
+    set stop = 10meg
+  end
+  noise v(out) vsrc0 dec 10 $start $stop 1
   setplot previous
   write noise_{$level}.raw
+  wrdata noise_{$level}.txt inoise_spectrum onoise_spectrum
   destroy all
 end
 .endc

@@ -9,6 +9,8 @@ vavss avss 0 dc 0 ac 0
 xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd avss dvdd 0 akeno_core
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 ac dec 20 1k 10meg
 meas ac gain_10k_db find vdb(out) at=10k
@@ -17,6 +19,8 @@ let psrr_10k = -gain_10k_db
 let psrr_1m = -gain_1m_db
 echo psrr_10k_db = $&psrr_10k
 echo psrr_1m_db = $&psrr_1m
+let avdd_rejection_db = -vdb(out)
+wrdata psrr_avdd.txt avdd_rejection_db
 
 alter vavdd acmag = 0
 alter vavss acmag = 1
@@ -27,5 +31,15 @@ let psrr_avss_10k = -avss_10k_db
 let psrr_avss_1m = -avss_1m_db
 echo psrr_avss_10k_db = $&psrr_avss_10k
 echo psrr_avss_1m_db = $&psrr_avss_1m
+let avss_rejection_db = -vdb(out)
+wrdata psrr_avss.txt avss_rejection_db
+
+* closed-loop response from pad 0, measured at the pad so the source's 1 kohm and 2 pF stay out
+alter vavss acmag = 0
+alter vsrc0 acmag = 1
+ac dec 20 1k 100meg
+let response_db = db(v(out)/v(pad0))
+let response_deg = 180/pi*cph(v(out)/v(pad0))
+wrdata response.txt response_db response_deg
 .endc
 .end

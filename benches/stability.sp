@@ -10,6 +10,8 @@ vprobe fb out dc 0 ac 1
 iprobe 0 fb dc 0 ac 0
 
 .control
+set wr_singlescale
+set wr_vecnames
 let worst_pm = 180
 let worst_ugb = 1e12
 foreach level 0.7 1.7
@@ -33,6 +35,7 @@ foreach level 0.7 1.7
   meas ac ugb when loop_db=0
   meas ac phase_at_ugb find loop_deg when loop_db=0
   meas ac loop_1k_db find loop_db at=1k
+  wrdata stability_{$level}.txt loop_db loop_deg
   let pm = 180 + phase_at_ugb
   echo level $level pm $&pm ugb $&ugb loop_1k_db $&loop_1k_db
   if pm < worst_pm

@@ -1,60 +1,13 @@
 #!/usr/bin/env python3
-"""Input-referred noise at 10 kHz and its split into the input pair's channel and flicker noise,
-the mirror and the rest.
+"""Input-referred noise at 10 kHz of an ngspice noise analysis and its split into the budget parts.
 
-The input is the noise1 plot of an ngspice noise analysis, written as an ASCII raw file by
-control lines such as
-
-    .control
-    set filetype=ascii
-    noise v(out) vpad dec 10 1k 100k 1
-    setplot previous
-    write noise.raw
-    .endc
-
-The trailing 1 (points per summary) makes ngspice keep a vector for every noise source of every
-device, and `setplot previous` steps back from the integrated plot to the spectra. A raw file is used rather than `wrdata` because some vector names hold blanks and two
-PSP vectors share one name. A device's total vector is recognised as the name that its sources
-extend with '_' and is not counted again. Shares are taken at 10 kHz over the sum of the sources,
-which must agree with onoise_spectrum within 1 % at the swept points near 10 kHz. The gain from
-the input source is onoise over inoise, so the total input-referred noise is that sum over the
-squared gain. Values between swept points are interpolated log-log.
-
-What the vectors carry was found with benches/block/noise_known.sp (sg13_hv_pmos and
-sg13_hv_nmos common-source stages with rsil degeneration, tt process, -40, 27 and 85 C,
-ngspice 45, 10 Hz to 100 MHz):
-
-| Vector (after the device name) | Output power against frequency | Source |
-|---|---|---|
-| _idid | flat | channel noise, the part not correlated with the gate |
-| _igig | flat to 100 MHz | channel noise, the part correlated with the induced gate noise |
-| _flicker (one of two) | slope -1.15 (pmos), -1.00 (nmos) | channel flicker noise |
-| _flicker (the other), _ididedge | zero | edge transistor, unused by the kit |
-| _rbulk, _rwell, _rgate | flat, each under 1 % of the channel noise | the model's parasitic resistors |
-| _ibd, _ibs | flat, under 0.1 % of the channel noise | junction shot noise |
-| _rjund, _rjuns | rising as f squared, below 1e-13 of the total at 10 kHz | junction resistors |
-| _igs, _igd, _rsource, _rdrain | zero | no gate current or series resistance in the kit |
-| rsil _body thermal noise, _end 1 and _end 2 resistance thermal noise | flat | 4kT/R of the whole resistor |
-| rsil _body 1/f noise | slope -1.27 | flicker noise of the DC current |
-
-PSP divides the drain thermal noise between _idid and _igig in the ratio 1 - cigid^2 to cigid^2,
-cigid being its correlation coefficient (0.41 to 0.42 here). The two together matched the
-model's operating-point figure sid within 0.01 % for every device, and sid came within 5 % of
-4kT*gamma*gm with the long-channel gamma = n(1/2 + 2qs/3)/(1 + qs), n taken from the
-subthreshold slope and qs from gm/ID (gamma 0.98 to 1.00 for the pmos, 0.80 to 0.84 for the
-nmos, from -40 to 85 C). The rsil thermal parts equalled 4kT*R times the squared gain from a
-voltage in series with it, R being its DC resistance with the end resistances (489.4 ohm at
-27 C), and every spectrum's sources added up to onoise_spectrum within 0.01 %.
-
-The names matched their spectra in these runs, but the channel and edge flicker vectors share a
-name, so pair sources are classified by the slope of their output power between 3.2 and 32 kHz.
-Flat (within 0.25) counts as channel noise, which then also holds the small noise of the model's
-parasitic resistors, and a slope from -1.6 to -0.6 counts as flicker. Any other pair source is
-accepted only below 0.01 % of the total and is then counted with the rest.
+The method, and which PSP vector holds which noise source, are given in the datasheet, section "Noise", subsection "Method".
 """
 import argparse
 import fnmatch
 import math
+import re
+import shlex
 import sys
 from pathlib import Path
 
@@ -179,35 +132,44 @@ def kind(value):
     return None
 
 
+def _heads(name):
+    """Every leading part of a name that ends where an '_' follows, shortest first."""
+    return [name[:index] for index, letter in enumerate(name) if letter == "_"]
+
+
 def sources(names):
     """Device of every leaf vector: a device's total vector is the name its sources extend with '_'."""
-    candidates = [name for name in names if name not in SUMMARY]
-    totals = {name for name in candidates if any(other.startswith(name + "_") for other in candidates)}
+    candidates = {name for name in names if name not in SUMMARY}
+    totals = {head for name in candidates for head in _heads(name) if head in candidates}
     found = {}
     for index, name in enumerate(names):
         if name in SUMMARY or name in totals:
             continue
-        owners = [total for total in totals if name.startswith(total + "_")]
-        device = max(owners, key=len) if owners else name
+        owners = [head for head in _heads(name) if head in totals]
+        device = owners[-1] if owners else name
         found[index] = device[len("onoise_"):] if device.startswith("onoise_") else device
     return found
 
 
 def matches(device, pattern):
     """Whether a dotted instance pattern (globs allowed per level) names a run of the device's path."""
+    if not any(letter in pattern for letter in "*?["):
+        return f".{pattern.lower()}." in f".{device.lower()}."
     levels = device.lower().split(".")
     wanted = pattern.lower().split(".")
     return any(all(fnmatch.fnmatchcase(levels[start + k], wanted[k]) for k in range(len(wanted)))
                for start in range(len(levels) - len(wanted) + 1))
 
 
-def split(names, values, groups):
-    """Total input-referred noise at 10 kHz in nV/rtHz and the shares in percent.
+def budget(names, values, groups):
+    """Every noise source of a noise1 plot with its device and budget part.
 
     `groups` maps a group name to instance patterns and must hold 'pair'. The pair's sources are
-    divided into channel and flicker noise by their slopes. Returns a dict with vn_10k_nv,
-    pair_channel_pct, pair_flicker_pct, one <group>_pct for every other group, other_pct, and a
-    list of notes.
+    divided into pair_channel and pair_flicker by their slopes, the other groups' sources take the
+    group's name, and the rest is other. Returns a dict with frequency, gain (output over
+    input-referred power at each frequency), gain_10k, powers (output power at 10 kHz by vector
+    index), output (their sum), parts (vector index to (device, part)) and minor (shares of pair
+    sources counted with the rest).
     """
     if "pair" not in groups:
         raise NoiseSplitError("no group named pair")
@@ -230,44 +192,58 @@ def split(names, values, groups):
     # every source is a power law, so shares are taken over their own interpolated sum
     powers = {index: at_frequency(frequency, values[:, index] ** 2) for index in owners}
     output = sum(powers.values())
-    gain = at_frequency(frequency, total / referred)
 
     membership = {}
+    devices = set(owners.values())
     for group, patterns in groups.items():
         if not patterns:
             raise NoiseSplitError(f"group {group} has no instance")
         for pattern in patterns:
-            hits = {device for device in owners.values() if matches(device, pattern)}
+            hits = {device for device in devices if matches(device, pattern)}
             if not hits:
                 raise NoiseSplitError(f"no noise vector belongs to {pattern} of group {group}")
             for device in hits:
                 if membership.setdefault(device, group) != group:
                     raise NoiseSplitError(f"{device} falls in both {membership[device]} and {group}")
 
-    parts = {"pair_channel": 0.0, "pair_flicker": 0.0, "other": 0.0}
-    parts.update({group: 0.0 for group in groups if group != "pair"})
-    minor = []
+    parts, minor = {}, []
     for index, device in owners.items():
         power = values[:, index] ** 2
         if not np.any(power > 0):
             continue
-        share = powers[index] / output
         group = membership.get(device, "other")
         if group != "pair":
-            parts[group] += share
+            parts[index] = (device, group)
             continue
         steepness = slope(frequency, power)
         found = kind(steepness) if math.isfinite(steepness) else None
+        share = powers[index] / output
         if found:
-            parts[f"pair_{found}"] += share
+            parts[index] = (device, f"pair_{found}")
         elif share < NEGLIGIBLE:
-            parts["other"] += share
+            parts[index] = (device, "other")
             minor.append(share)
         else:
             raise NoiseSplitError(f"{names[index]} is neither flat nor 1/f at 10 kHz (slope {steepness:.2f}) "
                                   f"and carries {100 * share:.3g} % of the noise")
+    return {"frequency": frequency, "gain": total / referred, "gain_10k": at_frequency(frequency, total / referred),
+            "powers": powers, "output": output, "parts": parts, "minor": minor}
 
-    result = {"vn_10k_nv": math.sqrt(output / gain) * 1e9,
+
+def split(names, values, groups):
+    """Total input-referred noise at 10 kHz in nV/rtHz and the shares in percent.
+
+    `groups` is as for budget(). Returns a dict with vn_10k_nv, pair_channel_pct, pair_flicker_pct,
+    one <group>_pct for every other group, other_pct, and a list of notes.
+    """
+    found = budget(names, values, groups)
+    parts = {"pair_channel": 0.0, "pair_flicker": 0.0, "other": 0.0}
+    parts.update({group: 0.0 for group in groups if group != "pair"})
+    for index, (_, part) in found["parts"].items():
+        parts[part] += found["powers"][index] / found["output"]
+
+    minor = found["minor"]
+    result = {"vn_10k_nv": math.sqrt(found["output"] / found["gain_10k"]) * 1e9,
               "pair_channel_pct": 100 * parts.pop("pair_channel"),
               "pair_flicker_pct": 100 * parts.pop("pair_flicker")}
     other = parts.pop("other")
@@ -276,6 +252,15 @@ def split(names, values, groups):
     result["notes"] = [f"{len(minor)} pair sources neither flat nor 1/f, {sum(minor):.1e} of the total together, "
                        f"counted with the rest"] if minor else []
     return result
+
+
+def spectra(names, values, groups):
+    """Frequency and the input-referred power (V2/Hz) of each budget part at every swept point."""
+    found = budget(names, values, groups)
+    parts = {}
+    for index, (_, part) in found["parts"].items():
+        parts[part] = parts.get(part, 0.0) + values[:, index] ** 2 / found["gain"]
+    return found["frequency"], parts
 
 
 def table(names, values, points=(10, 1e2, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8)):
@@ -333,40 +318,92 @@ def parse_group(text):
     return name.strip(), [pattern.strip() for pattern in patterns.split(",") if pattern.strip()]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
+def parser():
+    found = argparse.ArgumentParser(
+        prog="noise_split.py",
         description="split the input-referred noise at 10 kHz of an ngspice noise1 raw file. "
                     "A relative FILE is read from $SIGNOFF_DIR when that is set.")
-    parser.add_argument("file", nargs="+", help="one raw file, or several whose worse figures are printed")
-    parser.add_argument("--group", action="append", type=parse_group, default=[],
-                        help="NAME=INSTANCE[,INSTANCE...], e.g. pair=xamp.xm1,xamp.xm2 (repeat for mirror)")
-    parser.add_argument("--cell", help="SUBCKT=INSTANCE.PATH in which group members g:NET (gate on NET) and "
-                                        "n:NET (a terminal on NET) are found")
-    parser.add_argument("--netlist", action="append", default=[],
-                        help="file of the run's netlist, repeated (e.g. run.sp and $SIGNOFF_NETLIST); one must define the "
-                             "--cell subcircuit. A relative name is read from $SIGNOFF_DIR when that is set")
-    parser.add_argument("--list", action="store_true",
-                        help="print every vector's power at each decade and its slope at 10 kHz instead")
-    arguments = parser.parse_args(argv)
-    if not arguments.group and not arguments.list:
-        parser.error("give the groups, at least --group pair=...")
+    found.add_argument("file", nargs="+", help="one raw file, or several whose worse figures are printed")
+    found.add_argument("--group", action="append", type=parse_group, default=[],
+                       help="NAME=INSTANCE[,INSTANCE...], e.g. pair=xamp.xm1,xamp.xm2 (repeat for mirror)")
+    found.add_argument("--cell", help="SUBCKT=INSTANCE.PATH in which group members g:NET (gate on NET) and "
+                                      "n:NET (a terminal on NET) are found")
+    found.add_argument("--netlist", action="append", default=[],
+                       help="file of the run's netlist, repeated (e.g. run.sp and $SIGNOFF_NETLIST); one must define the "
+                            "--cell subcircuit. A relative name is read from $SIGNOFF_DIR when that is set")
+    found.add_argument("--list", action="store_true",
+                       help="print every vector's power at each decade and its slope at 10 kHz instead")
+    return found
+
+
+def group_options(given):
+    """{name: patterns} of repeated --group options."""
     groups = {}
-    for name, patterns in arguments.group:
+    for name, patterns in given:
         if name in groups:
-            parser.error(f"group {name} given twice")
+            raise NoiseSplitError(f"group {name} given twice")
         groups[name] = patterns
+    return groups
+
+
+def resolve_files(groups, cell_option, paths):
+    """The groups with members g:NET and n:NET found in the netlist files, for --cell SUBCKT=PATH."""
+    if not any(":" in pattern for patterns in groups.values() for pattern in patterns):
+        return groups
+    cell, equals, path = (cell_option or "").partition("=")
+    if not equals or not paths:
+        raise NoiseSplitError("members g:NET and n:NET need --cell SUBCKT=PATH and --netlist")
+    texts = []
+    for source in paths:
+        try:
+            texts.append(Path(source).read_text())
+        except OSError as problem:
+            raise NoiseSplitError(f"cannot read the netlist {source}: {problem}") from problem
+    return resolve(groups, "\n".join(texts), cell, path)
+
+
+def from_command(command, folder):
+    """Raw files, resolved groups and --cell of a noise_split command line, such as a bench's post, run in `folder`.
+
+    $SIGNOFF_NETLIST and $SIGNOFF_DIR stand for the run folder's cells.spice and the folder itself, and
+    relative names are taken in the folder.
+    """
+    folder = Path(folder).resolve()
+    words = shlex.split(command)
     try:
-        if any(":" in pattern for patterns in groups.values() for pattern in patterns):
-            cell, equals, path = (arguments.cell or "").partition("=")
-            if not equals or not arguments.netlist:
-                raise NoiseSplitError("members g:NET and n:NET need --cell SUBCKT=PATH and --netlist")
-            texts = []
-            for source in arguments.netlist:
-                try:
-                    texts.append(Path(in_run_folder(source)).read_text())
-                except OSError as problem:
-                    raise NoiseSplitError(f"cannot read the netlist {source}: {problem}") from problem
-            groups = resolve(groups, "\n".join(texts), cell, path)
+        words = words[next(index for index, word in enumerate(words) if word.endswith("noise_split.py")) + 1:]
+    except StopIteration:
+        raise NoiseSplitError(f"'{command}' does not run noise_split.py") from None
+    if "&&" in words or ";" in words or "|" in words:
+        words = words[:min(words.index(mark) for mark in ("&&", ";", "|") if mark in words)]
+    known = {"SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder)}
+
+    def expand(match):
+        if match[1] not in known:
+            raise NoiseSplitError(f"${match[1]} of '{command}' has no value outside a sign-off run")
+        return known[match[1]]
+
+    words = [re.sub(r"\$\{?(\w+)\}?", expand, word) for word in words]
+    try:
+        arguments = parser().parse_args(words)
+    except SystemExit:
+        raise NoiseSplitError(f"cannot read the noise_split options of '{command}'") from None
+    groups = resolve_files(group_options(arguments.group), arguments.cell,
+                           [folder / name for name in arguments.netlist])
+    return [folder / name for name in arguments.file], groups, arguments.cell
+
+
+def main(argv=None):
+    options = parser()
+    arguments = options.parse_args(argv)
+    if not arguments.group and not arguments.list:
+        options.error("give the groups, at least --group pair=...")
+    try:
+        groups = group_options(arguments.group)
+    except NoiseSplitError as problem:
+        options.error(str(problem))
+    try:
+        groups = resolve_files(groups, arguments.cell, [in_run_folder(source) for source in arguments.netlist])
         runs = [read_raw(in_run_folder(name)) for name in arguments.file]
         if arguments.list:
             for names, values in runs:
