@@ -70,7 +70,7 @@ The plan was reviewed before the design, by reading it against the specification
    * - 12
      - At a 0.7 V input and ss_hot the first stage's gain collapses because M1 keeps only 0.14 V.
      - high
-     - The mirror runs in weak inversion and the margin is judged by M2's gm/gds, above 1300 at ss_hot and 0.7 V. M1 keeps 0.22 V there against the 0.25 V asked for, so row m1_headroom stays open.
+     - The mirror runs in weak inversion and the margin is judged by M2's gm/gds, above 1300 at ss_hot and 0.7 V. R3 and R4 drop 0.63 V at ss_hot, so M1 keeps its 0.25 V (doc/failures.rst, failure 5).
      - op bench rows m1_headroom and m2_intrinsic_gain; offset bench
    * - 13
      - Rows that must hold on the extracted core are planned only in a schematic configuration.
@@ -115,8 +115,8 @@ The plan was reviewed before the design, by reading it against the specification
    * - 21
      - A circuit fault planted in a drawn cell reaches no row, because the GDS and so the extraction stay unchanged.
      - high
-     - The layout scripts take every size from the schematic, so a size slip in a drawn cell rebuilds into the GDS (fault miller_cap_typo fails phase_margin). The fault that the model must see sits in the bias block, which stays schematic (fault bias_reference_wide fails noise).
-     - [[fault]] entries in signoff/akeno.toml and signoff/akeno_amp.toml
+     - The layout scripts take every size from the schematic, so a size slip in a drawn cell rebuilds into the GDS (fault miller_cap_typo fails phase_margin). The fault that the model must see sits in the bias block, which stays schematic: bias_reference_wide fails noise on the transistors, and bias_reference_wide_model fails the refitted model's own noise row.
+     - [[fault]] entries in signoff/akeno.toml and signoff/akeno_amp.toml; model bench rows model_noise_own and model_settle_own
    * - 22
      - Power-up at 0.1 ns steps costs more CPU time than the whole CI budget.
      - high
@@ -135,5 +135,5 @@ The plan was reviewed before the design, by reading it against the specification
    * - 25
      - A command bench can simulate the schematic of a block beside its extraction, because ngspice keeps the first definition of a subcircuit and only warns.
      - medium
-     - tools/device_bench.py drops the schematic copies of every subcircuit that the run's netlist defines and fails on ngspice's redefinition warning. The Verilog-A model, not built yet, must take its blocks the same way.
-     - op and op_crossings benches (the fingers printed as m1_fingers show the extraction)
+     - tools/device_bench.py drops the schematic copies of every subcircuit that the run's netlist defines and fails on ngspice's redefinition warning. The model bench builds its transistor decks the same way.
+     - op and op_crossings benches (the fingers printed as m1_fingers show the extraction); model bench row model_extracted

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met in design, with its cause and fix. Figures come from schematic simulations at the corner named.
+Each failure met in design, with its cause and fix. Figures come from schematic simulations at the corner named unless a failure names another view.
 
 1. Pair flicker estimated four times too high
 ---------------------------------------------
@@ -59,3 +59,18 @@ The wake bench first ran its two cases in one deck with a reset between them. Th
 -----------------------------
 
 The kit's PCell library writes preprocessed modules under fixed names in the temp folder and deletes them after import. The sign-off builds the GDS of two planted faults at the same time, and one build stopped with 'No such file or directory: /tmp/via_stack_code_pre.py'. layout/pcells.py now gives the library a temp folder of its own for the import.
+
+12. Model rejection 60 dB too high
+----------------------------------
+
+The model first added its supply gain to OUT and took its error from OUT, so the supply term sat inside the loop and was divided by the loop gain. Its rejection at 10 kHz came out at 134.8 dB against the transistors' 74.0 dB (model bench at tt, amplifier and mux extracted). The error is now taken from the output pole's node, ahead of the supply term, and the model follows the transistors within 0.5 dB at 10 kHz and 1.2 dB at 1 MHz there.
+
+13. Model settling a fifth slower than the transistors
+------------------------------------------------------
+
+With the mirror doublet placed by the loop-gain fit (1.35 and 2.14 MHz at tt), the model's switch from 0.7 V to 1.7 V settled in 542 ns against the transistors' 452 ns (model bench at tt, amplifier and mux extracted), with a tail that decayed at about 63 ns against 35 ns. Moving the doublet from the output to the first stage's current, where the mirror acts, changed little. The model bench now fits the doublet to the transistors' step after its first pass through the target, on a coarse grid and then locally, with each difference weighted by the distance from the target plus 1 mV. The two settling times then agreed within 6 % at every corner.
+
+14. Model bench stopped under the bias fault
+--------------------------------------------
+
+With the bias reference ten times as wide, the transistors' 1 V step had not settled at the end of the 1.6 us record, so the bench stopped before printing any figure and no figure of the model could move. The switch decks of the model bench now run for 4 us. Under the fault the transistors settle in 2.67 us and the refitted model in 2.67 us, and the model's noise at 10 kHz is 34.8 nV/rtHz (model bench at tt with the amplifier and mux extracted, in a copy with the fault applied).

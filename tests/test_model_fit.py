@@ -134,3 +134,22 @@ def test_scan_error_counts_only_after_ready(tmp_path):
     path.write_text("time v(out)\n0 1\n")
     with pytest.raises((model_bench.BenchError, model_bench.settle.SettleError)):
         model_bench.scan_error(path)
+
+
+# long records
+
+def test_integrated_noise_of_a_flat_density():
+    import model_records
+    frequency = np.geomspace(1, 1e5, 501)
+    density = np.full(len(frequency), 10e-9)
+    assert model_records.integrated_noise(frequency, density, 1, 1e4) == pytest.approx(10e-9 * math.sqrt(1e4 - 1), rel=1e-3)
+    with pytest.raises(model_bench.BenchError):
+        model_records.integrated_noise(frequency, density, 2e5, 3e5)
+
+
+@pytest.mark.parametrize("corner", [300.0, 3000.0])
+def test_flicker_corner(corner):
+    import model_records
+    frequency = np.geomspace(1, 1e7, 1401)
+    density = np.sqrt(1e-16 * (1 + corner / frequency))
+    assert model_records.flicker_corner(frequency, density) == pytest.approx(corner, rel=0.02)

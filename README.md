@@ -1,6 +1,6 @@
 # Akeno
 
-Akeno is the analog input path of a precision sensor ADC, built as a hard macro on IHP SG13G2. Four ESD-protected pads feed a transmission-gate 4:1 mux, and a PMOS-input two-stage Miller amplifier in unity gain drives the converter's 4 pF sampling capacitor. A bias mirror fed with 10 uA biases the amplifier and powers it down, and a small controller on the 1.2 V core supply sequences the mux, power-down and wake-up and raises RDY when the output is valid. The input-referred noise is budgeted at 10 kHz: the input pair's channel noise carries most of it, and its flicker noise and the mirror load are held to small shares. The amplifier and the mux switches are drawn by short gdstk scripts on the kit's PCells, with the input pair in common centroid, and every row is judged on their extractions.
+Akeno is the analog input path of a precision sensor ADC, built as a hard macro on IHP SG13G2. Four ESD-protected pads feed a transmission-gate 4:1 mux, and a PMOS-input two-stage Miller amplifier in unity gain drives the converter's 4 pF sampling capacitor. A bias mirror fed with 10 uA biases the amplifier and powers it down, and a small controller on the 1.2 V core supply sequences the mux, power-down and wake-up and raises RDY when the output is valid. The input-referred noise is budgeted at 10 kHz: the input pair's channel noise carries most of it, and its flicker noise and the mirror load are held to small shares. The amplifier and the mux switches are drawn by short gdstk scripts on the kit's PCells, with the input pair in common centroid, and every row is judged on their extractions. A Verilog-A model, fitted to the transistors at every corner, runs the records that are too long for transistors, and the controller goes through the kit's OpenROAD flow. doc/datasheet.rst is the reference manual.
 
 ```
  PAD0 ─[clamp]─┐                        ┌────────── amp ───────────┐
@@ -16,87 +16,98 @@ Akeno is the analog input path of a precision sensor ADC, built as a hard macro 
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25: `.ci/run` on a clean clone of commit 0a0158c with an empty HOME (signoff 1.6c). It printed SIGNOFF PASS for signoff/akeno_amp.toml and signoff/akeno_mux.toml and SIGNOFF OPEN for signoff/akeno.toml, and took 16 minutes of wall time on 8 cores and 58.2 CPU-minutes. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value.
+The figures below come from the CI run of 2026-12-25: `.ci/run` on a clean clone of commit 0e31a22 with an empty HOME (signoff 1.6c). It printed SIGNOFF PASS for signoff/akeno_amp.toml, signoff/akeno_mux.toml and signoff/akeno.toml, and took 17 minutes of wall time on 8 cores and 61.1 CPU-minutes. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. doc/datasheet.rst holds every row of the same run, generated from its values, with the noise budget by device at every corner and the plots.
 
-The amplifier and the mux switches are drawn, so signoff/akeno.toml simulates their extractions (capacitance only) while the clamps, bias, level shifters and kit standard cells stay schematic. That view is called "drawn blocks extracted" below. signoff/akeno_amp.toml and signoff/akeno_mux.toml judge one locked row on each drawn block alone, with the rest of the path as schematic.
+The amplifier and the mux switches are drawn, so signoff/akeno.toml simulates their extractions (capacitance only) while the clamps, bias, level shifters and kit standard cells stay schematic. That view is called "drawn blocks extracted" below. signoff/akeno_amp.toml and signoff/akeno_mux.toml judge one locked row on each drawn block alone, with the rest of the path as schematic. The model rows come from the Verilog-A model, fitted at each corner to the core with the drawn blocks extracted.
 
 | Row | Limit | Worst | At | View | Status |
 |---|---|---|---|---|---|
-| noise, input-referred at 10 kHz | at most 25 nV/rtHz | 14.08 nV/rtHz | ss_hot | drawn blocks extracted | met |
-| noise (akeno_mux.toml) | at most 25 nV/rtHz | 14.14 nV/rtHz | ss_hot | mux extracted | met |
-| noise_pair_channel, share | at least 60 % | 77.2 % | ss_cold | drawn blocks extracted | met |
-| noise_pair_flicker, share | at most 25 % | 12.2 % | ss_cold | drawn blocks extracted | met |
-| noise_mirror, share | at most 10 % | 8.95 % | ff_hot | drawn blocks extracted | met |
+| noise, input-referred at 10 kHz | at most 25 nV/rtHz | 14.12 nV/rtHz | ss_hot | drawn blocks extracted | met |
+| noise (akeno_mux.toml) | at most 25 nV/rtHz | 14.18 nV/rtHz | ss_hot | mux extracted | met |
+| noise_pair_channel, share | at least 60 % | 76.7 % | ss_cold | drawn blocks extracted | met |
+| noise_pair_flicker, share | at most 25 % | 12.1 % | ss_cold | drawn blocks extracted | met |
+| noise_mirror, share | at most 10 % | 9.68 % | ff_hot | drawn blocks extracted | met |
 | psrr_10k | at least 45 dB | 73.0 dB | ss_hot | drawn blocks extracted | met |
-| psrr_1m (stretch) | at least 20 dB | 34.2 dB | ss_hot | drawn blocks extracted | met |
-| settle, 0.7 V to 1.7 V pad into 4 pF | at most 1000 ns | 569 ns | ss_hot | drawn blocks extracted | met |
-| phase_margin, 4 pF | at least 55 deg | 68.5 deg | ff_hot | drawn blocks extracted | met |
-| phase_margin (akeno_amp.toml) | at least 55 deg | 68.5 deg | ff_hot | amplifier extracted | met |
+| psrr_1m (stretch) | at least 20 dB | 34.1 dB | ss_hot | drawn blocks extracted | met |
+| settle, 0.7 V to 1.7 V pad into 4 pF | at most 1000 ns | 543 ns | ss_hot | drawn blocks extracted | met |
+| phase_margin, 4 pF | at least 55 deg | 67.7 deg | ff_hot | drawn blocks extracted | met |
+| phase_margin (akeno_amp.toml) | at least 55 deg | 67.7 deg | ff_hot | amplifier extracted | met |
 | powerdown_current, 85 C | at most 0.5 uA | 0.018 uA | ff_hot | drawn blocks extracted | met |
-| wake, EN to 1 mV of a 1.0 V input | at most 5 us | 0.76 us | ss_hot | drawn blocks extracted | met |
+| wake, EN to 1 mV of a 1.0 V input | at most 5 us | 0.72 us | ss_hot | drawn blocks extracted | met |
 | active_current | at most 320 uA | 248 uA | tt | drawn blocks extracted | met |
-| offset, 3 sigma of 30 samples (stretch) | within 6 mV | -0.61 mV | tt | drawn blocks extracted | met |
-| function_tt, four-channel scan | at most 1 mV | 0.065 mV | tt | drawn blocks extracted | met |
-| function, four-channel scan | at most 1 mV | 0.26 mV | ss_hot | drawn blocks extracted | met |
+| offset, 3 sigma of 30 samples (stretch) | within 6 mV | -0.62 mV | tt | drawn blocks extracted | met |
+| function_tt, four-channel scan | at most 1 mV | 0.058 mV | tt | drawn blocks extracted | met |
+| function, four-channel scan | at most 1 mV | 0.20 mV | ss_hot | drawn blocks extracted | met |
+| model_noise, model against transistors at 10 kHz | within 1.5 dB | 0.012 dB | ss_hot | model | met |
+| model_scan, 200 us scan with 1 MHz ripple (stretch) | none | 0.25 mV | tt | model | printed |
 | logic_bench and logic_reset (Icarus) | 0 | 0 | | RTL | met |
-| model_noise, model_scan | | | | | not built yet |
-| logic_slack_slow, logic_slack_fast, logic_route | | | | | not built yet |
+| logic_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.405 ns | | OpenROAD flow | met |
+| logic_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.166 ns | | OpenROAD flow | met |
+| logic_route, routing violations | 0 | 0 | | OpenROAD flow | met |
 
-The project's own rows (signoff/akeno.toml), same run and view:
+The project's own rows (signoff/akeno.toml), same run:
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| offset_systematic, no mismatch | within 0.3 mV | -0.18 mV | ss_hot | met |
-| m1_saturation, 0.7 and 1.7 V | at least 0.05 V | 0.093 V | ss_hot | met |
-| m5_saturation | at least 0.05 V | 0.235 V | ss_cold | met |
-| m6_saturation | at least 0.05 V | 0.173 V | ss_hot | met |
-| m2_intrinsic_gain, gm/gds | at least 500 | 1304 | ss_hot | met |
-| m1_headroom, M1 source-drain voltage | at least 0.25 V | 0.221 V | ss_hot | missed, on signoff/pending |
-| settle_by_rdy | at most 950 ns | 569 ns | ss_hot | met |
-| settle_by_rdy_gates, controller on transistors | at most 950 ns | 453 ns | tt | met |
-| rdy_after_settling_switch, _gates, _wake, _scan | at most 1 mV | 0.13, 0.049, 0.18, 0.26 mV | ss_hot (gates tt) | met |
-| overload, pads at -1 V and AVDD + 1 V | at most 1 mV | 0.18 mV | ss_hot | met |
-| powerup_switches, powerup_pd, clock held | 0 | 0 | all | met |
-| powerup_switches_clocked, powerup_pd_clocked | 0 | 0 | tt | met |
-| psrr_avss_10k | at least 45 dB | 58.3 dB | ss_hot | met |
-| psrr_avss_1m (stretch) | at least 20 dB | 16.8 dB | ss_hot | missed (stretch, gates nothing) |
-| ls_delay, A to Y or YB | at most 10 ns | 1.82 ns | ss_hot | met |
-| ls_delay_sf_cold (sf, -40 C, 3.6 V, DVDD 1.08 V) | at most 10 ns | 1.11 ns | own corner | met |
-| ls_delay_ss_cold_high (ss, -40 C, 3.6 V, wcs) | at most 10 ns | 1.36 ns | own corner | met |
-| ls_delay_mismatch, 12 samples at sf, -40 C, 3.6 V | at most 10 ns | 1.13 ns | own corner | met |
-| m1_saturation_sf_hot (sf, 85 C, 3.0 V, wcs) | at least 0.05 V | 0.041 V | own corner | missed, on signoff/pending |
-| m1_saturation_fs_cold (fs, -40 C, 3.6 V) | at least 0.05 V | 0.703 V | own corner | met |
+| Row | Limit | Worst | At | View | Status |
+|---|---|---|---|---|---|
+| offset_systematic, no mismatch | within 0.3 mV | -0.16 mV | ss_hot | drawn blocks extracted | met |
+| m1_saturation, 0.7 and 1.7 V | at least 0.05 V | 0.174 V | ss_hot | amplifier extracted | met |
+| m5_saturation | at least 0.05 V | 0.235 V | ss_cold | amplifier extracted | met |
+| m6_saturation | at least 0.05 V | 0.213 V | ss_hot | amplifier extracted | met |
+| m2_intrinsic_gain, gm/gds | at least 500 | 1433 | ss_hot | amplifier extracted | met |
+| m1_headroom, M1 source-drain voltage | at least 0.25 V | 0.302 V | ss_hot | amplifier extracted | met |
+| settle_by_rdy | at most 950 ns | 543 ns | ss_hot | drawn blocks extracted | met |
+| settle_by_rdy_gates, controller on transistors | at most 950 ns | 436 ns | tt | drawn blocks extracted | met |
+| rdy_after_settling_switch, _gates, _wake, _scan | at most 1 mV | 0.115, 0.045, 0.157, 0.201 mV | ss_hot (gates tt) | drawn blocks extracted | met |
+| overload, pads at -1 V and AVDD + 1 V | at most 1 mV | 0.157 mV | ss_hot | drawn blocks extracted | met |
+| powerup_switches, powerup_pd, clock held | 0 | 0 | all | drawn blocks extracted | met |
+| powerup_switches_clocked, powerup_pd_clocked | 0 | 0 | tt | drawn blocks extracted | met |
+| psrr_avss_10k | at least 45 dB | 58.4 dB | ss_hot | drawn blocks extracted | met |
+| psrr_avss_1m (stretch) | at least 20 dB | 17.0 dB | ss_hot | drawn blocks extracted | missed (stretch, gates nothing) |
+| ls_delay, A to Y or YB | at most 10 ns | 1.82 ns | ss_hot | mux extracted | met |
+| ls_delay_sf_cold (sf, -40 C, 3.6 V, DVDD 1.08 V) | at most 10 ns | 1.11 ns | own corner | schematic | met |
+| ls_delay_ss_cold_high (ss, -40 C, 3.6 V, wcs) | at most 10 ns | 1.36 ns | own corner | schematic | met |
+| ls_delay_mismatch, 12 samples at sf, -40 C, 3.6 V | at most 10 ns | 1.13 ns | own corner | schematic | met |
+| m1_saturation_sf_hot (sf, 85 C, 3.0 V, wcs) | at least 0.05 V | 0.123 V | own corner | amplifier extracted | met |
+| m1_saturation_fs_cold (fs, -40 C, 3.6 V) | at least 0.05 V | 0.752 V | own corner | amplifier extracted | met |
+| model_extracted, pair fingers in the fitted netlist | at least 90 | 90 | all | model bench | met |
+| model_noise_own, model at 10 kHz | at most 25 nV/rtHz | 13.7 nV/rtHz | ss_hot | model | met |
+| model_settle_own, model switch into 1 mV | at most 1000 ns | 514 ns | ss_hot | model | met |
+| model_psrr_10k_agreement, _1m_agreement | within 2 dB | -0.48, -1.41 dB | ff_hot, ss_hot | model | met |
+| model_settle_agreement | within 15 % | -5.2 % | ss_hot | model | met |
 
-Areas of the drawn blocks (reported, not binding), from the same run's LVS: akeno_amp 31,606 um2 (224 by 141 um) and akeno_mux 2,625 um2 (35 by 75 um). doc/plots holds a picture of each. The project's own rule script (layout/rules.py) found no LU.b or wide-metal spacing violation on either GDS.
+Areas of the drawn blocks (reported, not binding), from the same run: akeno_amp 28,357 um2 (204 by 139 um) and akeno_mux 2,625 um2 (35 by 75 um). doc/plots holds a picture of each. The project's own rule script (layout/rules.py) found no LU.b or wide-metal spacing violation on either GDS.
 
-Three planted faults were caught in the same run: bias_reference_wide (the bias reference ten times as wide) by the noise row, miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier, and pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS. The crossings of the specification's ranges are tabled in doc/crossings.rst.
+Five planted faults were caught in the same run: bias_reference_wide (the bias reference ten times as wide) by the noise row, the same patch as bias_reference_wide_model by the refitted model's own noise row (27.9 to 43.1 nV/rtHz), miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier, pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench. The crossings of the specification's ranges are tabled in doc/crossings.rst (run on dbd7854, no miss), and `make model-records` runs the model's long records into doc/model_records.rst.
 
-signoff/pending lists every unmet row and every part not built yet: the Verilog-A model, the controller's OpenROAD flow, the logic fault, and the datasheet.
+signoff/pending lists two suspected faults of the tools, each with the project's own check that stands in. No row is unmet.
 
 ### CPU time by bench
 
-From the same run. Each ngspice run is single-threaded, so its time is taken from its run folder's file times. The rest is the build, the tests, the rule script, DRC, LVS, extraction and the sign-off's own work, found as the difference from the total that .ci/run printed.
+From the same run. Each figure is the sum of the wall times of a bench's runs, taken from their run folders' file times. The runs are single-threaded (the flow uses two threads), but with more runs than cores a run's wall time can exceed its CPU time, so these are upper bounds. The last line is the rest of the total that .ci/run printed: the build, the tests, the rule script, DRC, LVS, extraction, the datasheet and the sign-off's own work.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| powerup (clock held, 1 ns steps) | 4 | 13.9 |
-| switch_gates (controller on transistors, 0.1 ns steps, tt) | 1 | 12.9 |
-| scan | 4 | 5.4 |
-| powerup_clocked (1 ns steps, tt) | 1 | 4.6 |
-| noise | 4 | 3.3 |
-| switch | 4 | 2.1 |
-| offset | 34 | 1.7 |
-| wake_select | 4 | 1.7 |
-| wake | 4 | 1.5 |
-| ls_delay | 4 | 1.3 |
-| powerdown | 4 | 1.1 |
-| stability, both configurations | 8 | 1.1 |
-| noise (akeno_mux.toml) | 4 | 1.0 |
-| faults (three) | 3 | 1.0 |
-| ls_mismatch | 12 samples | 0.8 |
+| powerup (clock held, 1 ns steps) | 4 | 13.3 |
+| switch_gates (controller on transistors, 0.1 ns steps, tt) | 1 | 11.9 |
+| model_scan (fit, then the 200 us scan on the model) | 4 | 4.3 |
+| powerup_clocked (1 ns steps, tt) | 1 | 4.2 |
+| scan | 4 | 4.2 |
+| faults (five; the model fault reruns the model bench at four corners) | 14 | 4.2 |
+| model (fit and agreement) | 4 | 3.3 |
+| switch | 4 | 2.0 |
+| wake_select | 4 | 1.6 |
+| offset | 34 | 1.4 |
+| ls_delay | 4 | 1.4 |
+| wake | 4 | 1.2 |
+| ctrl_flow (OpenROAD flow) | 1 | 1.0 |
+| noise | 4 | 1.0 |
+| stability, both configurations | 8 | 1.0 |
+| powerdown | 4 | 0.9 |
+| ls_mismatch | 12 samples | 0.7 |
+| noise (akeno_mux.toml) | 4 | 0.5 |
 | overload, psrr, op, supply, ls_crossings, op_crossings, ctrl_sim | 16 | 1.8 |
-| build, tests, rule script, DRC, LVS, extraction, sign-off | | 3.0 |
-| total, as printed by .ci/run | | 58.2 |
+| build, tests, rule script, DRC, LVS, extraction, datasheet, sign-off | | 1.2 |
+| total, as printed by .ci/run | | 61.1 |
 
 ## Ports
 
@@ -117,16 +128,16 @@ RDY rises 19 clock cycles (0.95 us at 20 MHz) after the edge that takes a new se
 
 ## Use
 
-The project needs the tools of this machine's image: ngspice 45 with the kit's OSDI models and its d_cosim code model, Yosys with read_slang, Icarus Verilog, KLayout's Python module, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. gdstk comes from PyPI through requirements.txt. It also needs `signoff`, the sign-off command, which runs DRC, LVS and extraction on the drawn blocks and every bench at every corner of the locked limits, and gives the verdict. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the tools of this machine's image: ngspice 45 with the kit's OSDI models and its d_cosim code model, OpenVAF, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout and its Python module, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. gdstk, SciPy and Matplotlib come from PyPI through requirements.txt. It also needs `signoff`, the sign-off command, which runs DRC, LVS and extraction on the drawn blocks and every bench at every corner of the locked limits, and gives the verdict. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, builds the gm/ID tables, the amplifier sizes, the controller's gate netlist and its Icarus image, the GDS of the drawn blocks and their pictures, runs `signoff run` on signoff/akeno_amp.toml, signoff/akeno_mux.toml and signoff/akeno.toml, and prints signoff/pending |
+| `make` | Installs the Python packages, builds the gm/ID tables, the amplifier sizes, the controller's gate netlist and its Icarus image, the compiled model, the GDS of the drawn blocks and their pictures, runs `signoff run` on signoff/akeno_amp.toml, signoff/akeno_mux.toml and signoff/akeno.toml, prints signoff/pending, and writes the datasheet's tables and plots from the run |
 | `make check` | Builds the same views, measures LU.b and the wide-metal spacing on both GDS (layout/rules.py) and runs the tests (pytest) |
 
-`.ci/run` runs `make check` and then the sign-off, and prints its wall time and the CPU time of everything it ran. In the switch, wake and scan benches the controller runs as its Yosys gate netlist in Icarus through d_cosim, so every analog block stays on transistors at 1 ns steps. The power-up benches and one switch run keep the controller on transistors (doc/failures.rst, failure 6). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst. One bench at one corner runs with `signoff sim signoff/akeno.toml BENCH --corner CORNER`, or outside sign-off with `python3 tools/spice.py benches/BENCH.sp --corner CORNER`.
+`.ci/run` runs `make check`, the sign-off and `make datasheet`, and prints its wall time and the CPU time of everything it ran. In the switch, wake and scan benches the controller runs as its Yosys gate netlist in Icarus through d_cosim, so every analog block stays on transistors at 1 ns steps. The power-up benches and one switch run keep the controller on transistors (doc/failures.rst, failure 6). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst. `make model-records` runs the model's transfer and noise from 1 Hz on the model cards of the last sign-off run and writes doc/model_records.rst, and `make flow` runs the controller's flow alone. One bench at one corner runs with `signoff sim signoff/akeno.toml BENCH --corner CORNER`, or outside sign-off with `python3 tools/spice.py benches/BENCH.sp --corner CORNER`.
 
 ## Layout of the repository
 
@@ -135,9 +146,10 @@ Two commands do all the set-up and the work:
 | cells | One block a file: akeno_clamp, akeno_mux, akeno_amp, akeno_bias, akeno_ls, and akeno_core and akeno above them |
 | layout | gdstk scripts of akeno_amp and akeno_mux on the kit's PCells, the rule script for LU.b and wide-metal spacing, and the picture script |
 | rtl | The controller, akeno_ctrl.sv |
-| flow | Yosys synthesis of the controller to sg13g2 cells |
-| benches | ngspice decks of the sign-off rows, the controller's Icarus bench and its d_cosim wrapper, and block-level decks in benches/block |
-| tools | gm/ID sweeps, amplifier sizing, the gate netlist writer, noise split, settling and scan measurements, the bench runner that finds devices by their nets and runs own corners, and the crossings script |
+| model | The Verilog-A model of the core, akeno.va |
+| flow | Yosys synthesis of the controller to sg13g2 cells for the benches, and the controller's OpenROAD flow (flow/run.py) with its configuration and SDC |
+| benches | ngspice decks of the sign-off rows, the controller's Icarus bench and its d_cosim wrapper, block-level decks in benches/block, and the model bench's decks in benches/model |
+| tools | gm/ID sweeps, amplifier sizing, the gate netlist writer, noise split, settling and scan measurements, the bench runner that finds devices by their nets and runs own corners, the crossings script, the model's fit and bench, and the datasheet's tables and plots |
 | tests | pytest known-answer tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | The configurations, the locked limits and the pending list |
-| doc | Design review, design failures, corner crossings and the layout pictures in doc/plots |
+| doc | Datasheet (datasheet.rst with its generated tables), design review, design failures, corner crossings, and the plots and layout pictures in doc/plots |
