@@ -1,21 +1,8 @@
 Akeno behavioural model, four-channel scan of 200 us with 10 mV of 1 MHz ripple on AVDD
 vavdd avdd 0 sin({vdd} 10m 1meg)
 vdvdd dvdd 0 {dvdd}
-ib 0 ibias 10u
-rib ibias 0 100meg
-vsrc0 src0 0 0.7
-vsrc1 src1 0 1.7
-vsrc2 src2 0 1.0
-vsrc3 src3 0 1.4
-rsrc0 src0 pad0 1k
-rsrc1 src1 pad1 1k
-rsrc2 src2 pad2 1k
-rsrc3 src3 pad3 1k
-cpad0 pad0 0 2p
-cpad1 pad1 0 2p
-cpad2 pad2 0 2p
-cpad3 pad3 0 2p
-cload out 0 4p
+.param vp0=0.7 vp1=1.7 vp2=1.0 vp3=1.4
+.include ../pads.inc
 
 * 2 us a channel in turn, every switch open for the first 50 ns clock cycle of a slot,
 * each select through 1 kohm with 1 ns edges

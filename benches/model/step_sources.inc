@@ -1,21 +1,8 @@
 * supplies, bias, pads through 1 kohm and 2 pF, 4 pF load
+.param vp0=1.0 vp1=1.7 vp2=0.7 vp3=1.4
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-ib 0 ibias 10u
-rib ibias 0 100meg
-vsrc0 src0 0 1.0
-vsrc1 src1 0 1.7
-vsrc2 src2 0 0.7
-vsrc3 src3 0 1.4
-rsrc0 src0 pad0 1k
-rsrc1 src1 pad1 1k
-rsrc2 src2 pad2 1k
-rsrc3 src3 pad3 1k
-cpad0 pad0 0 2p
-cpad1 pad1 0 2p
-cpad2 pad2 0 2p
-cpad3 pad3 0 2p
-cload out 0 4p
+.include ../pads.inc
 
 * pad 2 selected, every switch open for one 50 ns clock cycle from 100 ns, then pad 1,
 * each select through 1 kohm with 1 ns edges
