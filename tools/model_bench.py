@@ -82,7 +82,7 @@ def step_record(path):
     return time, vectors[2][1]
 
 
-def fit(folder, log_ac, log_step, log_mux):
+def fit(folder, log_ac, log_mux):
     """Model parameters from the transistor records in folder."""
     frequency, density = input_noise(folder / "noise_transistor.raw")
     white, flicker, exponent = model_fit.fit_noise(frequency, density, NOISE_BANDS)
@@ -238,9 +238,9 @@ def main(argv=None):
             raise BenchError("no transistor of akeno_amp has its gate on inp or inn")
 
         log_ac = transistors(DECKS / "core_ac.sp", header, cells, folder)
-        log_step = transistors(DECKS / "core_step.sp", header, cells, folder)
+        transistors(DECKS / "core_step.sp", header, cells, folder)
         log_mux = transistors(ROOT / "benches" / "block" / "mux_ron.sp", header, cells, folder)
-        parameters = refine_settling(fit(folder, log_ac, log_step, log_mux), corner, folder)
+        parameters = refine_settling(fit(folder, log_ac, log_mux), corner, folder)
         model_card = card(parameters, corner["vdd"])
         (folder / "model_card.spice").write_text(model_card + "\n")
 
