@@ -20,7 +20,7 @@ xbs1 s1 s1_b dvdd 0 sg13g2_buf_1
 xbs2 s2 s2_b dvdd 0 sg13g2_buf_1
 xbs3 s3 s3_b dvdd 0 sg13g2_buf_1
 xbpdb pdb pdb_b dvdd 0 sg13g2_buf_1
-xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd 0 akeno_core
+xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_core
 
 * estimated wire loads, as in akeno
 xw1 s0 0 cparasitic c=10f

@@ -12,7 +12,7 @@ xbrst rst_n dvdd dvdd 0 sg13g2_buf_1
 xten en dvdd 0 sg13g2_tielo
 xtsel0 sel0 dvdd 0 sg13g2_tielo
 xtsel1 sel1 dvdd 0 sg13g2_tielo
-xdut pad0 pad1 pad2 pad3 out ibias clk rst_n en sel0 sel1 rdy avdd 0 dvdd 0 akeno
+xdut pad0 pad1 pad2 pad3 out ibias clk rst_n en sel0 sel1 rdy avdd 0 dvdd akeno
 
 * once AVDD is above 1 V, a switch counts as closed when its gate passes half of AVDD,
 * and power-down as released when pd_a falls below half of it

@@ -1,7 +1,7 @@
-.subckt akeno_ls A EN Y YB DVDD DVSS AVDD AVSS
+.subckt akeno_ls A EN Y YB DVDD AVDD AVSS
 
 * input complement
-xinv AB A DVDD DVSS sg13g2_inv_1
+xinv AB A DVDD AVSS sg13g2_inv_1
 
 * latch
 XN1 QB A AVSS AVSS sg13_hv_nmos w=12u l=0.45u ng=3 $ overpowers xp1 and xpw in about 1 ns with 1.08 v of gate drive at sf, -40 c and 3.6 v, and still flips at 0.95 v
@@ -12,7 +12,7 @@ XP2 Q QB AVDD AVDD sg13_hv_pmos w=0.3u l=1u $ weak so that xn2 and the ramp race
 * dvdd presence
 * With dvdd absent xn1 is off and nothing pulls qb down, so xpw holds qb at avdd and y low.
 * It draws current only while a is high, never in power-down.
-XPW QB DVDD AVDD AVDD sg13_hv_pmos w=0.15u l=30u $ 100 to 220 na against xn1, releases a below about 0.36 to 0.62 v of dvdd
+XPW QB DVDD AVDD AVDD sg13_hv_pmos w=0.3u l=60u $ the hv minimum width; 100 to 200 na against xn1, releases a below about 0.36 to 0.62 v of dvdd
 XC AVDD QB cap_cmim w=4u l=4u $ lifts qb with avdd before any device conducts, where xpw is too slow
 
 * y = a and en

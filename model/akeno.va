@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module akeno_model(PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD, AVSS, DVDD, DVSS);
-    inout PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD, AVSS, DVDD, DVSS;
-    electrical PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD, AVSS, DVDD, DVSS;
+module akeno_model(PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD, AVSS, DVDD);
+    inout PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD, AVSS, DVDD;
+    electrical PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD, AVSS, DVDD;
     electrical vin, noise_node, stage1, stage2, mirror, supply_gain;
 
     // pads and mux: clamp capacitance at each pad, then series and switch resistance into the buffer input
@@ -49,11 +49,11 @@ module akeno_model(PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD
 
     analog begin
         // selects and enable as smooth functions of their voltages, so no event is needed
-        on0 = 0.5 * (1 + tanh((V(S0, DVSS) - 0.5 * V(DVDD, DVSS)) / select_width));
-        on1 = 0.5 * (1 + tanh((V(S1, DVSS) - 0.5 * V(DVDD, DVSS)) / select_width));
-        on2 = 0.5 * (1 + tanh((V(S2, DVSS) - 0.5 * V(DVDD, DVSS)) / select_width));
-        on3 = 0.5 * (1 + tanh((V(S3, DVSS) - 0.5 * V(DVDD, DVSS)) / select_width));
-        enabled = 0.5 * (1 + tanh((V(PDB, DVSS) - 0.5 * V(DVDD, DVSS)) / select_width));
+        on0 = 0.5 * (1 + tanh((V(S0, AVSS) - 0.5 * V(DVDD, AVSS)) / select_width));
+        on1 = 0.5 * (1 + tanh((V(S1, AVSS) - 0.5 * V(DVDD, AVSS)) / select_width));
+        on2 = 0.5 * (1 + tanh((V(S2, AVSS) - 0.5 * V(DVDD, AVSS)) / select_width));
+        on3 = 0.5 * (1 + tanh((V(S3, AVSS) - 0.5 * V(DVDD, AVSS)) / select_width));
+        enabled = 0.5 * (1 + tanh((V(PDB, AVSS) - 0.5 * V(DVDD, AVSS)) / select_width));
 
         // pads through the selected switch
         I(PAD0, AVSS) <+ cpad * ddt(V(PAD0, AVSS));

@@ -5,12 +5,11 @@ level shifter delay into one mux channel
 vavdd avdd 0 {vdd}
 vavss avss 0 0
 vdvdd dvdd 0 {dvdd}
-vdvss dvss 0 0
 
 * input edge from a core buffer
 vdrive drive 0 pulse(0 {dvdd} 50n 200p 200p 200n 500n)
-xbuf a drive dvdd dvss sg13g2_buf_1
-xls a avdd s0 sb0 dvdd dvss avdd avss akeno_ls
+xbuf a drive dvdd 0 sg13g2_buf_1
+xls a avdd s0 sb0 dvdd avdd avss akeno_ls
 
 * the other channels open
 vs1 s1 0 0

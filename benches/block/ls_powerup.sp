@@ -2,25 +2,24 @@ level shifter power-up in both supply orders
 .include ../../cells/akeno_ls.spice
 
 vavss avss 0 0
-vdvss dvss 0 0
 
 * avdd first, then dvdd up, then dvdd slowly down
 va1h avdd1h 0 pwl(0 0 10u {vdd})
 va1l avdd1l 0 pwl(0 0 10u {vdd})
 vd1 dvdd1 0 pwl(0 0 20u 0 30u {dvdd} 40u {dvdd} 60u 0)
-xhigh1 a1h dvdd1 dvss sg13g2_tiehi
-xlow1 a1l dvdd1 dvss sg13g2_tielo
-xls1h a1h avdd1h y1h yb1h dvdd1 dvss avdd1h avss akeno_ls
-xls1l a1l avdd1l y1l yb1l dvdd1 dvss avdd1l avss akeno_ls
+xhigh1 a1h dvdd1 0 sg13g2_tiehi
+xlow1 a1l dvdd1 0 sg13g2_tielo
+xls1h a1h avdd1h y1h yb1h dvdd1 avdd1h avss akeno_ls
+xls1l a1l avdd1l y1l yb1l dvdd1 avdd1l avss akeno_ls
 
 * dvdd first, then avdd
 va2h avdd2h 0 pwl(0 0 20u 0 30u {vdd})
 va2l avdd2l 0 pwl(0 0 20u 0 30u {vdd})
 vd2 dvdd2 0 pwl(0 0 10u {dvdd})
-xhigh2 a2h dvdd2 dvss sg13g2_tiehi
-xlow2 a2l dvdd2 dvss sg13g2_tielo
-xls2h a2h avdd2h y2h yb2h dvdd2 dvss avdd2h avss akeno_ls
-xls2l a2l avdd2l y2l yb2l dvdd2 dvss avdd2l avss akeno_ls
+xhigh2 a2h dvdd2 0 sg13g2_tiehi
+xlow2 a2l dvdd2 0 sg13g2_tielo
+xls2h a2h avdd2h y2h yb2h dvdd2 avdd2h avss akeno_ls
+xls2l a2l avdd2l y2l yb2l dvdd2 avdd2l avss akeno_ls
 
 .option method=gear reltol=1e-4
 .control

@@ -1,6 +1,6 @@
 Akeno behavioural model, channel switch from a 0.7 V pad to a 1.7 V pad
 .include step_sources.inc
-nmodel pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd 0 akeno_fit
+nmodel pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_fit
 
 .control
 set wr_singlescale
