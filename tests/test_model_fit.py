@@ -153,3 +153,21 @@ def test_flicker_corner(corner):
     frequency = np.geomspace(1, 1e7, 1401)
     density = np.sqrt(1e-16 * (1 + corner / frequency))
     assert model_records.flicker_corner(frequency, density) == pytest.approx(corner, rel=0.02)
+
+
+# pad capacitance from the source current
+
+@pytest.mark.parametrize("farads", [0.2e-12, 3.1e-12])
+def test_pad_capacitance(tmp_path, farads):
+    # a source through 1 kohm into the board's 2 pF and the pad's own capacitance
+    omega = 2 * math.pi * FREQUENCY
+    total = model_bench.BOARD_FARADS + farads
+    pad = 1 / (1 + 1j * omega * model_bench.SOURCE_OHMS * total)
+    write_complex(tmp_path / "pad.txt", FREQUENCY, {"v(pad1)": pad, "v(src1)": np.ones(len(FREQUENCY))})
+    assert model_bench.pad_capacitance(tmp_path / "pad.txt", "pad1", "src1") == pytest.approx(farads, rel=1e-3)
+
+
+def test_pad_capacitance_needs_its_vectors(tmp_path):
+    write_complex(tmp_path / "pad.txt", FREQUENCY, {"v(pad0)": np.ones(len(FREQUENCY)), "v(src0)": np.ones(len(FREQUENCY))})
+    with pytest.raises(model_bench.BenchError):
+        model_bench.pad_capacitance(tmp_path / "pad.txt", "pad1", "src1")

@@ -6,7 +6,9 @@ The transistor decks take every block from $SIGNOFF_NETLIST: the schematic copie
 akeno_core.spice includes are dropped, and a run in which ngspice reports a subcircuit defined
 twice fails. pair_fingers counts the pair's finger devices there, which tells an extraction from the
 schematic. Noise is fitted below 300 Hz and above 50 kHz, and supply gain away from 10 kHz and
-1 MHz, so the figures at those frequencies are predictions of the model, not fitted points.
+1 MHz, so the figures at those frequencies are predictions of the model, not fitted points. The slew
+rate and the doublet come from the 1.7 V to 0.7 V switch, so the settling of the 0.7 V to 1.7 V switch,
+on which the model is judged, is a prediction too.
 """
 import argparse
 import math
@@ -36,11 +38,27 @@ SUPPLY_BANDS = [(10, 3e3), (30e3, 300e3), (3e6, 10e6)]
 LOOP_HIGHEST = 30e6
 PAD_FREQUENCY = 1e5
 SOURCE_OHMS, BOARD_FARADS = 1e3, 2e-12
-STEP_START, STEP_TARGET, TOLERANCE = 100e-9, 1.7, 1e-3
+STEP_START, STEP_TARGET, FIT_TARGET, TOLERANCE = 100e-9, 1.7, 0.7, 1e-3
+# a 33 mV miss anywhere on the step weighs as much as a 1 mV miss at the target
+WHOLE_WEIGHT = 30
 SLOT, BREAK_CYCLE, CLOCK, READY_CYCLES = 2e-6, 50e-9, 50e-9, 19
 
 
 LOOP = ("a0", "gbw", "fp2", "fdoublet_pole", "fdoublet_zero")
+
+# the transistor record that sets each model parameter
+RECORDS = {
+    "cpad": "capacitance of unselected pad 1 at 100 kHz (core_ac.sp, open_transistor.txt)",
+    "cin": "capacitance of selected pad 0 at 100 kHz less that of pad 1 (core_ac.sp, closed_transistor.txt)",
+    "ron": "pad 0 to VIN resistance at 1.0 V (mux_ron.sp)",
+    "a0, gbw, fp2": "loop gain by Tian's injection up to 30 MHz (core_ac.sp, loop_transistor.txt)",
+    "fdoublet_pole, fdoublet_zero": "switch from 1.7 V to 0.7 V after its first pass through 0.7 V (core_step.sp, step_down_transistor.txt)",
+    "slew_rate": "the same switch, whole record from the select change; its steepest fall between 1.5 V and 0.9 V is the starting point (core_step.sp, step_down_transistor.txt)",
+    "noise_white, noise_flicker, flicker_exponent": "input-referred noise from 50 to 300 Hz and 50 to 300 kHz (core_ac.sp, noise_transistor.raw)",
+    "k_supply, fz_supply, fp_supply": "AVDD to OUT gain from 10 Hz to 3 kHz, 30 to 300 kHz and 3 to 10 MHz (core_ac.sp, supply_transistor.txt)",
+    "vos, vos_slope, vos_curve, vcentre": "dc error at 0.7, 1.0 and 1.7 V (core_ac.sp)",
+    "iactive": "AVDD current at a 1.0 V input (core_ac.sp)",
+}
 
 
 class BenchError(RuntimeError):
@@ -82,6 +100,17 @@ def step_record(path):
     return time, vectors[2][1]
 
 
+def pad_capacitance(path, pad, source):
+    """Capacitance (F) at 100 kHz that a pad presents beside the board's, from the current its source drives."""
+    frequency, vectors = model_fit.read_complex(path)
+    if f"v({pad})" not in vectors or f"v({source})" not in vectors:
+        raise BenchError(f"{path} holds no v({pad}) and v({source})")
+    voltage, driven = vectors[f"v({pad})"], vectors[f"v({source})"]
+    omega = 2 * math.pi * frequency
+    admittance = ((driven - voltage) / SOURCE_OHMS - 1j * omega * BOARD_FARADS * voltage) / voltage
+    return model_fit.interpolate_log(frequency, admittance.imag / omega, PAD_FREQUENCY)
+
+
 def fit(folder, log_ac, log_mux):
     """Model parameters from the transistor records in folder."""
     frequency, density = input_noise(folder / "noise_transistor.raw")
@@ -94,27 +123,26 @@ def fit(folder, log_ac, log_mux):
     a0, gbw, fp2, doublet_pole, doublet_zero = model_fit.fit_loop(frequency, vectors["loop"], LOOP_HIGHEST)
 
     mux = spice.values(log_mux)
-    if "rpath_1v0" not in mux or "cvin_sel_ff" not in mux:
-        raise BenchError("the mux deck printed no rpath_1v0 or cvin_sel_ff")
-    ron, cin = mux["rpath_1v0"], mux["cvin_sel_ff"] * 1e-15
-    frequency, vectors = model_fit.read_complex(folder / "closed_transistor.txt")
-    pad, source = vectors["v(pad0)"], vectors["v(src0)"]
-    omega = 2 * math.pi * frequency
-    admittance = ((source - pad) / SOURCE_OHMS - 1j * omega * BOARD_FARADS * pad) / pad
-    ctotal = model_fit.interpolate_log(frequency, admittance.imag / omega, PAD_FREQUENCY)
-    if ctotal <= cin:
-        raise BenchError(f"pad capacitance {ctotal:.3g} F is not above the mux's {cin:.3g} F")
+    if "rpath_1v0" not in mux:
+        raise BenchError("the mux deck printed no rpath_1v0")
+    ron = mux["rpath_1v0"]
+
+    # the buffer's input sits behind the selected switch only
+    selected = pad_capacitance(folder / "closed_transistor.txt", "pad0", "src0")
+    unselected = pad_capacitance(folder / "open_transistor.txt", "pad1", "src1")
+    if not 0 < unselected < selected:
+        raise BenchError(f"pad capacitances {selected:.3g} F selected and {unselected:.3g} F open are not ordered")
 
     levels, errors = dc_errors(log_ac)
     vos, vos_slope, vos_curve, vcentre = model_fit.dc_error(levels, errors)
 
-    time, out = step_record(folder / "step_transistor.txt")
-    slew = model_fit.slew_rate(time, out, 0.9, 1.5)
+    time, out = step_record(folder / "step_down_transistor.txt")
+    slew = model_fit.slew_rate(time, -out, -1.5, -0.9)
 
     current = spice.values(log_ac).get("iavdd")
     if current is None:
         raise BenchError("the transistor deck printed no supply current")
-    return {"cpad": ctotal - cin, "ron": ron, "cin": cin, "a0": a0, "gbw": gbw, "fp2": fp2, "slew_rate": slew,
+    return {"cpad": unselected, "ron": ron, "cin": selected - unselected, "a0": a0, "gbw": gbw, "fp2": fp2, "slew_rate": slew,
             "fdoublet_pole": doublet_pole, "fdoublet_zero": doublet_zero, "noise_white": white,
             "noise_flicker": flicker, "flicker_exponent": exponent, "vos": vos, "vos_slope": vos_slope,
             "vos_curve": vos_curve, "vcentre": vcentre, "k_supply": k_supply, "fz_supply": fz_supply,
@@ -122,33 +150,41 @@ def fit(folder, log_ac, log_mux):
 
 
 def refine_settling(parameters, corner, folder):
-    """Doublet pole and zero refitted to the transistor's step from its first pass through the target.
+    """Slew rate, doublet pole and doublet zero refitted to the transistor's 1.7 V to 0.7 V step.
 
     The loop fit places the doublet by the phase around the crossing, which left the slow part of the
-    settling up to a fifth longer than on the transistors, so the step itself sets the two. Each
-    difference is taken relative to the transistor's distance from the target plus 1 mV, so the tail
-    near the 1 mV band counts as much as the overshoot. A coarse grid comes first, because the error
-    has more than one minimum, then a local fit from its best point.
+    settling up to a fifth longer than on the transistors, so a step sets the two. The falling step is
+    used, so the rising one stays a prediction. The residual holds the whole step from the switch, so
+    the slewing matches, and the tail from the first pass through the target, each point relative to
+    the transistor's distance from the target plus 1 mV, so the tail near the 1 mV band counts as much
+    as the overshoot. A coarse grid comes first, because the error has more than one minimum, then a
+    local fit from its best point.
     """
-    time, out = step_record(folder / "step_transistor.txt")
-    late = time >= time[np.argmax(out >= STEP_TARGET)]
+    time, out = step_record(folder / "step_down_transistor.txt")
+    switched = time > STEP_START
+    late = time >= time[np.argmax((out <= FIT_TARGET) & switched)]
     instants, target = time[late], out[late]
-    weight = 1 / (np.abs(target - STEP_TARGET) + TOLERANCE)
+    weight = 1 / (np.abs(target - FIT_TARGET) + TOLERANCE)
     trial = folder / "refine"
 
-    def residual(x):
-        values = dict(parameters, fdoublet_pole=math.exp(x[0]), fdoublet_zero=math.exp(x[0] + x[1]))
-        behavioural(DECKS / "model_step.sp", card(values, corner["vdd"]), trial, corner)
-        model_time, model_out = step_record(trial / "step_model.txt")
-        return (np.interp(instants, model_time, model_out) - target) * weight
+    def values(x):
+        return dict(parameters, fdoublet_pole=math.exp(x[0]), fdoublet_zero=math.exp(x[0] + x[1]), slew_rate=math.exp(x[2]))
 
-    grid = [(math.log(pole), math.log(ratio)) for pole in np.geomspace(0.5e6, 10e6, 12)
-            for ratio in np.geomspace(0.5, 3, 9)]
+    def residual(x):
+        behavioural(DECKS / "model_step_down.sp", card(values(x), corner["vdd"]), trial, corner)
+        model_time, model_out = step_record(trial / "step_down_model.txt")
+        tail = (np.interp(instants, model_time, model_out) - target) * weight
+        whole = (np.interp(time[switched], model_time, model_out) - out[switched]) * WHOLE_WEIGHT
+        return np.concatenate([tail, whole])
+
+    slew = parameters["slew_rate"]
+    grid = [(math.log(pole), math.log(ratio), math.log(rate)) for pole in np.geomspace(0.3e6, 20e6, 14)
+            for ratio in np.geomspace(0.3, 5, 10) for rate in (0.9 * slew, slew, 1.1 * slew)]
     start = min(grid, key=lambda x: float(np.sum(residual(x) ** 2)))
     done = least_squares(residual, start, diff_step=0.02, max_nfev=60)
     if not done.success:
         raise BenchError(f"settling fit failed: {done.message}")
-    return dict(parameters, fdoublet_pole=math.exp(done.x[0]), fdoublet_zero=math.exp(done.x[0] + done.x[1]))
+    return values(done.x)
 
 
 def card(parameters, vdd):
@@ -175,6 +211,10 @@ def compare(folder, parameters):
             rejection[view] = -20 * gain
         figures[f"model_psrr_{name}_db"] = rejection["model"]
         figures[f"psrr_err_{name}_db"] = rejection["model"] - rejection["transistor"]
+
+    for view in ("transistor", "model"):
+        figures[f"{view}_pad_selected_pf"] = pad_capacitance(folder / f"closed_{view}.txt", "pad0", "src0") * 1e12
+        figures[f"{view}_pad_open_pf"] = pad_capacitance(folder / f"open_{view}.txt", "pad1", "src1") * 1e12
 
     frequency, vectors = model_fit.read_complex(folder / "loop_transistor.txt")
     figures["transistor_crossing_mhz"], figures["transistor_pm_deg"] = model_fit.crossing(frequency, vectors["loop"])

@@ -5,7 +5,7 @@ Akeno core small-signal curves for the behavioural model fit
 .include ac_sources.inc
 
 * loop probe in the OUT to INN wire, shorted at dc
-xcore pad0 pad1 pad2 pad3 out fb ibias s0 s1 s2 s3 pdb avdd 0 dvdd 0 akeno_core_open
+xcore pad0 pad1 pad2 pad3 out fb ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_core_open
 vprobe fb out dc 0 ac 0
 iprobe 0 fb dc 0 ac 0
 
@@ -46,6 +46,13 @@ ac dec 10 10 100meg
 wrdata closed_transistor.txt v(out) v(pad0) v(src0)
 destroy all
 alter vsrc0 acmag = 0
+
+* admittance of unselected pad 1
+alter vsrc1 acmag = 1
+ac dec 10 10 100meg
+wrdata open_transistor.txt v(pad1) v(src1)
+destroy all
+alter vsrc1 acmag = 0
 
 * loop gain by Tian's injection
 alter vprobe acmag = 1

@@ -1,7 +1,7 @@
 Akeno core channel switch from a 0.7 V pad to a 1.7 V pad for the behavioural model fit
 .include ../../cells/akeno_core.spice
 .include step_sources.inc
-xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd 0 akeno_core
+xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_core
 
 .control
 set wr_singlescale
@@ -9,5 +9,12 @@ set wr_vecnames
 option method=gear reltol=1e-4
 tran 0.2n 4u 0 1n
 wrdata step_transistor.txt v(out)
+
+* the same switch from 1.7 V to 0.7 V
+alterparam vp1 = 0.7
+alterparam vp2 = 1.7
+reset
+tran 0.2n 4u 0 1n
+wrdata step_down_transistor.txt v(out)
 .endc
 .end

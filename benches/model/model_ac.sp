@@ -1,7 +1,7 @@
 Akeno behavioural model small-signal curves
 .param vp0=1.0 vp1=1.7 vp2=0.7 vp3=1.4
 .include ac_sources.inc
-nmodel pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd 0 akeno_fit
+nmodel pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_fit
 
 .control
 set filetype=ascii
@@ -32,5 +32,10 @@ alter vavdd acmag = 0
 alter vsrc0 acmag = 1
 ac dec 10 10 100meg
 wrdata closed_model.txt v(out) v(pad0) v(src0)
+destroy all
+alter vsrc0 acmag = 0
+alter vsrc1 acmag = 1
+ac dec 10 10 100meg
+wrdata open_model.txt v(pad1) v(src1)
 .endc
 .end
