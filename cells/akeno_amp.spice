@@ -2,8 +2,8 @@
 .subckt akeno_amp INP INN OUT VBP PD AVDD AVSS
 
 * input pair, bulk to avdd so the body effect lifts the source at the 0.7 V end
-xm1 vm INN tail AVDD sg13_hv_pmos w=900u l=2u ng=45 $ gm/id 18 at 10 uA and ss_hot; l trades flicker against the INN gate load on OUT
-xm2 out1 INP tail AVDD sg13_hv_pmos w=900u l=2u ng=45 $ as xm1
+xm1 vm INN tail AVDD sg13_hv_pmos w=960u l=2u ng=48 $ gm/id 18 at 10 uA and ss_hot, fingers rounded up to a multiple of four for the centroid; l trades flicker against the INN gate load on OUT
+xm2 out1 INP tail AVDD sg13_hv_pmos w=960u l=2u ng=48 $ as xm1
 
 * tail
 xm5 tail VBP AVDD AVDD sg13_hv_pmos w=40u l=1u ng=2 $ two bias units, 20 uA; l of 1 um leaves 0.24 V of saturation margin at 1.7 V and ss_cold

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import re
 import sys
 
@@ -23,6 +24,7 @@ GAP = 0.6
 library = gdstk.Library("akeno_amp", unit=1e-6, precision=1e-9)
 top = library.new_cell("akeno_amp")
 made = {}
+drawn = []
 
 
 def box(layer, x0, y0, x1, y1, datatype=0):
@@ -108,6 +110,7 @@ def row(x0, edge, direction, kind, pieces, near, far, supply):
         box(GATPOLY, x + 0.34, y(0.25), x + 0.34 + (ng - 1) * pitch + length, y(0.55))
         for finger in range(ng):
             centre = x + 0.34 + finger * pitch + length / 2
+            drawn.append(((gate, even, odd), centre, y(-width / 2), width))
             box(CONT, centre - 0.08, y(0.32), centre + 0.08, y(0.48))
             box(METAL1, centre - 0.145, y(0.255), centre + 0.145, y(0.545))
             box(METAL1, centre - 0.145, y(0.4), centre + 0.145, y(lanes[gate]))
@@ -203,14 +206,19 @@ for net, x in (("INN", inn_x), ("INP", inp_x), ("tail", tail_x)):
 extend(bias["tail"], tail_x)
 via2(tail_x, bias["tail"][0])
 
-# mirror row under the pair, gate side up, alternating pieces of two fingers
+# mirror row under the pair, gate side up, fingers in A B B A order merged into pieces
 width3, length3, count3 = fingers("xm3")
+if count3 % 2:
+    sys.exit(f"xm3 has {count3} fingers; A B B A needs an even count")
 mirror_edge = bottom_tie - 1.8 - 1.5 - 6.0
-unit = 2 if count3 % 2 == 0 else 1
 dummy_mirror = (1, width3, length3, "AVSS", "AVSS", "AVSS")
 pieces = [dummy_mirror]
-for index in range(2 * (count3 // unit)):
-    pieces.append((unit, width3, length3, "vm", "s3", "vm") if index % 2 == 0 else (unit, width3, length3, "vm", "s4", "out1"))
+for device in "ABBA" * (count3 // 2):
+    nets = ("vm", "s3", "vm") if device == "A" else ("vm", "s4", "out1")
+    if pieces[-1][3:] == nets:
+        pieces[-1] = (pieces[-1][0] + 1, *pieces[-1][1:])
+    else:
+        pieces.append((1, width3, length3, *nets))
 pieces.append(dummy_mirror)
 mirror_width = sum(ng * (length + 0.38) + 0.3 for ng, _, length, *_ in pieces) + GAP * (len(pieces) - 1)
 mirror, (mirror_x0, mirror_x1), mirror_tie = row(axis - mirror_width / 2, mirror_edge, 1, "nmosHV", pieces,
@@ -374,8 +382,24 @@ port("PD", small["PD"][1] + 0.5, small["PD"][0])
 port("AVDD", axis, top_tie, METAL1)
 port("AVSS", axis, mirror_tie, METAL1)
 
+# centroids of the matched pairs, from the drawn fingers weighted by width
+def centroid(keys):
+    chosen = [(x, y, width) for key, x, y, width in drawn if key in keys]
+    total = sum(width for *_, width in chosen)
+    return sum(x * width for x, _, width in chosen) / total, sum(y * width for _, y, width in chosen) / total
+
+
+offsets = {}
+for pair, first, second in (("xm1/xm2", {("INN", "tail", "vm"), ("INN", "vm", "tail")},
+                             {("INP", "tail", "out1"), ("INP", "out1", "tail")}),
+                            ("xm3/xm4", {("vm", "s3", "vm")}, {("vm", "s4", "out1")})):
+    (xa, ya), (xb, yb) = centroid(first), centroid(second)
+    offsets[pair] = [round(xb - xa, 4), round(yb - ya, 4)]
+    print(f"centroid offset {pair}: dx={xb - xa:.3f} dy={yb - ya:.3f} um")
+
 target = ROOT / "build" / "gds" / "akeno_amp.gds"
 target.parent.mkdir(parents=True, exist_ok=True)
 library.write_gds(str(target))
+target.with_suffix(".centroids.json").write_text(json.dumps(offsets) + "\n")
 (x0, y0), (x1, y1) = top.bounding_box()
 print(f"akeno_amp: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")

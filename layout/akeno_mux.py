@@ -236,6 +236,9 @@ def main():
     output = ROOT / "build" / "gds" / "akeno_mux.gds"
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
+
+    # the four T-switches hold no matched pair
+    output.with_suffix(".centroids.json").write_text("{}\n")
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"akeno_mux {x1 - x0:.2f} x {y1 - y0:.2f} um, area {(x1 - x0) * (y1 - y0):.1f} um2")
 

@@ -95,7 +95,9 @@ def size(point):
     pair_id = point.tail_ua * 1e-6 / 2
 
     # pair: width from gm/ID at ss_hot
-    pair_w = 20 * round(pair_id / at_gm_id(hot, point.pair_l_um, point.pair_gm_id, "id_w") / 20)
+    # 20 um fingers, their count rounded up to a multiple of four so that each row of the common centroid holds half
+    # of each device, split evenly about the axis
+    pair_w = 80 * math.ceil(pair_id / at_gm_id(hot, point.pair_l_um, point.pair_gm_id, "id_w") / 80)
     gm1_hot = at(hot, point.pair_l_um, "id_w", pair_id / pair_w, "gm_id") * pair_id
     gm1_cold = at(cold, point.pair_l_um, "id_w", pair_id / pair_w, "gm_id") * pair_id
     pair_flicker = 2 * at(cold, point.pair_l_um, "id_w", pair_id / pair_w, "vn_flicker_10k_area") / (pair_w * point.pair_l_um)
