@@ -5,10 +5,10 @@ CONTROLLER := build/ctrl/akeno_ctrl.spice
 COSIM := build/ctrl/akeno_ctrl.vvp
 MODEL := build/model/akeno.osdi
 CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-DRAWN := akeno_amp akeno_mux
+DRAWN := akeno_clamp akeno_mux akeno_amp akeno_bias akeno_ls
 GDS := $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 PLOTS := $(foreach cell,$(DRAWN),doc/plots/$(cell).png)
-CONFIGS := akeno_amp akeno_mux akeno
+CONFIGS := akeno_clamp akeno_mux akeno_amp akeno_bias akeno_ls akeno
 
 .PHONY: all views check signoff pending deps sizes gate-sim rules plots crossings model-records flow datasheet clean
 

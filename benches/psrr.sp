@@ -6,7 +6,7 @@ Akeno rejection from the analog supply and from its ground
 
 * pads, load and core supply stay on the board ground while AVSS carries the ripple
 vavss avss 0 dc 0 ac 0
-xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd avss dvdd 0 akeno_core
+xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd avss dvdd akeno_core
 
 .control
 set wr_singlescale
@@ -41,5 +41,31 @@ ac dec 20 1k 100meg
 let response_db = db(v(out)/v(pad0))
 let response_deg = 180/pi*cph(v(out)/v(pad0))
 wrdata response.txt response_db response_deg
+
+* rejection at 10 kHz against the source resistance on pad 0; the pair's well capacitance from VIN
+* to AVDD puts the source into the ripple path, so the largest source that keeps 45 dB is printed
+alter vsrc0 acmag = 0
+alter vavdd acmag = 1
+setplot const
+let held_kohm = 0
+let last_db = 0
+let last_kohm = 1
+foreach kohm 1 3 10 20 30 50 100 200
+  alter rsrc0 = {$kohm * 1000}
+  ac lin 1 10k 10k
+  let rejection = -vdb(out)
+  if $kohm = 10
+    echo psrr_10k_rs10k_db = $&rejection
+  end
+  if rejection ge 45
+    let const.held_kohm = $kohm
+  end
+  if rejection lt 45 and const.last_db ge 45
+    let const.held_kohm = exp(ln(const.last_kohm) + ln($kohm / const.last_kohm) * (const.last_db - 45) / (const.last_db - rejection))
+  end
+  let const.last_db = rejection
+  let const.last_kohm = $kohm
+end
+echo rs_45db_kohm = $&const.held_kohm
 .endc
 .end

@@ -13,7 +13,7 @@ XP2 Q QB AVDD AVDD sg13_hv_pmos w=0.3u l=1u $ weak so that xn2 and the ramp race
 * With dvdd absent xn1 is off and nothing pulls qb down, so xpw holds qb at avdd and y low.
 * It draws current only while a is high, never in power-down.
 XPW QB DVDD AVDD AVDD sg13_hv_pmos w=0.3u l=60u $ the hv minimum width; 100 to 200 na against xn1, releases a below about 0.36 to 0.62 v of dvdd
-XC AVDD QB cap_cmim w=4u l=4u $ lifts qb with avdd before any device conducts, where xpw is too slow
+XC AVDD QB cap_cmim w=8u l=8u $ lifts qb with avdd before any device conducts, where xpw is too slow; grown fourfold with xpw's gate area, or pd is released at ss_cold
 
 * y = a and en
 XN3 QN QB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u $ small load on qb

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the design, by reading it against the specification and working each case by hand. A second reading of the plan added cases 11 to 15. Simulations of the first landing added cases 16 to 20, and a reading of the plan for the drawn blocks added cases 21 to 25. Each case is kept below with the fix that the design carries, or the reason for none, and the run or row that covers it. Rows named here are the project's own rows in signoff/akeno.toml unless the specification locks them.
+The plan was reviewed before the design, by reading it against the specification and working each case by hand. A second reading of the plan added cases 11 to 15. Simulations of the first landing added cases 16 to 20, and a reading of the plan for the drawn blocks added cases 21 to 25. A reading of the built project added cases 26 to 33, and a reading of the plan for the drawn path, the macro and the modes added cases 34 to 38. Each case is kept below with the fix that the design carries, or the reason for none, and the run or row that covers it. Rows named here are the project's own rows in signoff/akeno.toml unless the specification locks them.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before the design, by reading it against the specification
    * - 3
      - The noise shares fail at ss_cold, and the noise table assumed a gm1 that the current budget did not build.
      - high
-     - One design point: a 20 uA tail at gm/ID 18 (ss_hot), a 900/2 um pair whose flicker share stays near 12 % at ss_cold, and at most 446 ohm in the pad rsil and the T-switch (benches/block/mux_ron.sp, ss_hot). The smaller tail keeps the pair's gate load off OUT (failure 2 in failures.rst).
+     - One design point: a 20 uA tail at gm/ID 18 (ss_hot), a 960/2 um pair (48 fingers, case 30) whose flicker share stays near 12 % at ss_cold, and at most 446 ohm in the pad rsil and the T-switch (benches/block/mux_ron.sp, ss_hot). The smaller tail keeps the pair's gate load off OUT (failure 2 in failures.rst).
      - noise bench at every corner, at 0.7, 1.0 and 1.7 V (rows noise, noise_pair_channel, noise_pair_flicker, noise_mirror)
    * - 4
      - RDY rises after the 1 us bound, and the wake count sits at the 5 us bound.
@@ -137,3 +137,68 @@ The plan was reviewed before the design, by reading it against the specification
      - medium
      - tools/device_bench.py drops the schematic copies of every subcircuit that the run's netlist defines and fails on ngspice's redefinition warning. The model bench builds its transistor decks the same way.
      - op and op_crossings benches (the fingers printed as m1_fingers show the extraction); model bench row model_extracted
+   * - 26
+     - The model's settling rows judge a fit residual, because the doublet was fitted to the same 0.7 V to 1.7 V switch on which the settling agreement is measured.
+     - high
+     - The model bench fits the slew rate, the doublet pole and the doublet zero to the 1.7 V to 0.7 V switch and judges the settling agreement on the 0.7 V to 1.7 V switch, which no fit uses (failure 15). doc/model_records.rst names the record that sets each parameter.
+     - model bench rows model_settle_agreement and model_settle_own at every corner
+   * - 27
+     - The model puts the buffer's input capacitance on every pad, since cpad was the pad's total less the mux's cin measured without the amplifier.
+     - medium
+     - cpad is the capacitance of an unselected pad and cin, on VIN behind ron, the selected pad's less that, both measured on the transistors with the amplifier attached. The model bench prints both pads' capacitance for the model and the transistors. The datasheet's section on the model's limits names the ideal output and the charge shared at a select change.
+     - model bench figures transistor_pad_selected_pf, model_pad_selected_pf, transistor_pad_open_pf and model_pad_open_pf
+   * - 28
+     - Rejection depends on the source resistance, because about 2.6 pF from VIN to AVDD (the pair's bulk) puts the source into the ripple path.
+     - medium
+     - No design change. The psrr bench runs pad 0 through 1 to 200 kohm at 10 kHz, prints the rejection at 10 kohm as a row and the largest source that keeps 45 dB, which the datasheet states.
+     - psrr bench, row psrr_10k_rs10k (at least 45 dB, every corner) and figure rs_45db_kohm
+   * - 29
+     - The README said that no row was unmet while the stretch row psrr_avss_1m printed 17.0 dB against 20 dB.
+     - low
+     - The README and the datasheet name every missed row, stretch rows included, where the results are summed up.
+     - README results; datasheet tables
+   * - 30
+     - The layout did not hold the matching that the documents claimed. The pair's 45 fingers split 22 and 23 a row, so the centroids sat 0.58 um apart, and M3/M4 alternated in pieces of two fingers, about 9.7 um apart.
+     - medium
+     - The pair has 48 fingers (tools/size_amp.py rounds the count up to a multiple of four), so each row holds 24 of each device split evenly about the axis. M3/M4 are drawn A B B A finger by finger, and xmb1/xmb2 A B B A in the bias. Each layout script prints the centroid offset of every matched pair and writes it beside its GDS.
+     - tests/test_centroids.py on the GDS that make builds
+   * - 31
+     - Suspected: a high-impedance sensor may not settle by RDY, because VIN's charge is shared with the new pad at a select change.
+     - medium
+     - Not confirmed. With every pad driven through 10 kohm the switch settles within 2 ns of the 1 kohm case at ss_hot, because slewing of the buffer, not the pad's recovery, sets the time.
+     - switch_10k bench, rows settle_by_rdy_10k and rdy_after_settling_10k at every corner
+   * - 32
+     - Suspected: wake and power-down never run with the controller's gates on transistors.
+     - medium
+     - Still open. Only the switch runs with the controller on transistors (tt); wake and power-down run with the co-simulated gate netlist. The macro's own row, with the controller on its extracted transistors, is to cover it and stands in signoff/pending until it is built.
+     - switch_gates bench (tt) for now; signoff/pending
+   * - 33
+     - Suspected: two crossings keep thin margins, the mirror share and the phase margin at ss_cold with bcs passives.
+     - medium
+     - No design change; both cases run in CI on the five extracted leaves at their own corner. doc/crossings.rst comes from a run on the extracted leaves.
+     - noise_crossings and stability_crossings benches, rows noise_mirror_ss_cold_bcs and phase_margin_ss_cold_bcs
+   * - 34
+     - Drawing the bias blinds both planted bias faults, because they patch only the schematic and every row then simulates the unchanged GDS.
+     - high
+     - The bias script takes every size from the schematic, and both faults rerun it in their build step, so the wide reference reaches the extraction.
+     - faults bias_reference_wide (row noise) and bias_reference_wide_model (row model_noise_own)
+   * - 35
+     - XPW of the level shifter is 0.15 um wide, under the hv PCell's 0.30 um minimum, which the PCell widens with only a printed warning.
+     - medium
+     - XPW is 0.30 by 60 um, the same ratio. Its current with the input high is 190 nA at ff_hot (benches/block/ls_powerup.sp, schematic), and the power-up, delay and crossing rows run on the drawn cell.
+     - akeno_ls LVS; rows powerup_switches, powerup_pd, ls_delay, ls_delay_sf_cold, ls_delay_ss_cold_high
+   * - 36
+     - The top metals are not free, and the stock integration run cannot power the macro.
+     - high
+     - Belongs to the macro, which is not built yet; it stands in signoff/pending.
+     - signoff/pending
+   * - 37
+     - Low power breaks the mirror share and thins the phase margin.
+     - medium
+     - Belongs to the low-power mode, which is not built yet; it stands in signoff/pending.
+     - signoff/pending
+   * - 38
+     - The open-pad row fails at ss_cold with a 2.5 V threshold, because the pair runs out of headroom near 2.4 V.
+     - medium
+     - Belongs to sensor-open detection, which is not built yet; it stands in signoff/pending.
+     - signoff/pending

@@ -74,3 +74,18 @@ With the mirror doublet placed by the loop-gain fit (1.35 and 2.14 MHz at tt), t
 --------------------------------------------
 
 With the bias reference ten times as wide, the transistors' 1 V step had not settled at the end of the 1.6 us record, so the bench stopped before printing any figure and no figure of the model could move. The switch decks of the model bench now run for 4 us. Under the fault the transistors settle in 2.67 us and the refitted model in 2.67 us, and the model's noise at 10 kHz is 34.8 nV/rtHz (model bench at tt with the amplifier and mux extracted, in a copy with the fault applied).
+
+15. Model settling predicted 48 % short from the falling step
+-------------------------------------------------------------
+
+Failure 13 fitted the doublet to the same 0.7 V to 1.7 V switch on which the model's settling is judged, so the agreement was a fit residual. The doublet alone was then fitted to the 1.7 V to 0.7 V switch, with the slew rate from that switch's steepest fall. The model settled the rising switch in 282 ns against the transistors' 543 ns at ss_hot (signoff sim of the model bench, amplifier and mux extracted), because the measured steepest fall left the model slewing faster than the transistors over most of the step and no doublet could make up the difference. The bench now fits the slew rate together with the doublet, to the whole falling step as well as to its tail, on a grid of 14 poles, 10 zero-to-pole ratios and three slew rates about the measured one. On a copy of the ss_cold run's records a grid of 8 poles and 6 ratios had stopped at a doublet that left the falling step 98 ns short, which the wider grid closes. The rising switch then came within 3 % at ss_hot and within 1 % at ss_cold in those trials.
+
+16. Pair centroids 0.58 um apart in the layout
+----------------------------------------------
+
+The pair's 45 fingers a device split 22 and 23 between the two rows of the common centroid, so the centroids of M1 and M2 sat 0.58 um apart across the rows, and the mirror alternated M3 and M4 in pieces of two fingers, which put their centroids about 9.7 um apart. The sizing script now rounds the pair up to 48 fingers (960/2 um), so each row holds 24 of each device split evenly about the axis, and the mirror is drawn A B B A finger by finger. The layout script prints both offsets as zero to 1 nm, and the extracted amplifier passed DRC and LVS with the new pair (signoff run of signoff/akeno_amp.toml with drc, lvs and pex).
+
+17. Power-down released during power-up at ss_cold after XPW's resize
+--------------------------------------------------------------------
+
+XPW was 0.15 by 30 um, under the hv PCell's 0.30 um minimum width, and went to 0.30 by 60 um, which keeps its current (190 nA at ff_hot with the input high, benches/block/ls_powerup.sp) but has four times the gate area. While AVDD rises with DVDD absent, that gate holds QB back against XC, so the power-down latch resolved late and pd_a fell 0.18 V below half of AVDD at AVDD 1.11 V, with AVDD first at ss_cold (signoff sim of the power-up bench with the drawn level shifter; 0.28 V on the schematic). XC went from 4 by 4 to 8 by 8 um, four times its area like XPW's gate. A deck of one level shifter with AVDD rising in 1 us then kept pd_a above half of AVDD at all four corners, the power-up bench met both rows at ss_cold with every leaf extracted, and the delay at ss_hot rose from 1.8 to 3.0 ns on the schematic, against 10 ns.

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import json
-import re
 import sys
 
 sys.dont_write_bytecode = True
@@ -21,65 +20,23 @@ BUS = 0.5
 LANE = 1.0
 GAP = 0.6
 
-library = gdstk.Library("akeno_amp", unit=1e-6, precision=1e-9)
-top = library.new_cell("akeno_amp")
-made = {}
+sheet = pcells.Sheet("akeno_amp")
+library, top = sheet.library, sheet.top
+box, place, via1, via2, port = sheet.box, sheet.place, sheet.via1, sheet.via2, sheet.port
 drawn = []
-
-
-def box(layer, x0, y0, x1, y1, datatype=0):
-    x0, y0, x1, y1 = (round(value / 0.005) * 0.005 for value in (x0, y0, x1, y1))
-    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer, datatype=datatype))
-
-
-def place(kind, x, y, **parameters):
-    key = (kind, *sorted(parameters.items()))
-    if key not in made:
-        name = f"akeno_amp_{kind}_{len(made)}"
-        made[key] = pcells.make(kind, name, **parameters)
-        library.add(made[key])
-    top.add(gdstk.Reference(made[key], (x, y)))
-    return made[key]
-
-
-def via1(x, y):
-    box(METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def via2(x, y):
-    box(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
 def riser(x, y0, y1, width=0.6):
     box(METAL3, x - width / 2, min(y0, y1) - 0.3, x + width / 2, max(y0, y1) + 0.3)
 
 
-def port(name, x, y, layer=METAL2):
-    box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1, datatype=2)
-    top.add(gdstk.Label(name, (x, y), layer=layer, texttype=25))
-
-
 # sizes from the schematic
 
-def number(text):
-    found = re.fullmatch(r"([-+0-9.e]+)([a-z]*)", text.lower())
-    return float(found[1]) * {"": 1e6, "m": 1e3, "u": 1, "n": 1e-3, "p": 1e-6, "f": 1e-9}[found[2][:1]]
-
-
-devices = {}
-for name, (model, values) in pcells.schematic("akeno_amp").items():
-    sizes = {key: (int(value) if key in ("ng", "b") else number(value)) for key, value in values.items() if key in ("w", "l", "ng", "b")}
-    sizes.setdefault("ng", 1)
-    devices[name] = sizes
+devices = pcells.sizes("akeno_amp")
 
 
 def fingers(name):
-    size = devices[name]
-    return size["w"] / size["ng"], size["l"], size["ng"]
+    return pcells.fingers(devices[name])
 
 
 # transistor rows

@@ -11,76 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import pcells  # noqa: E402
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-VIA1 = (19, 0)
-NWELL = (31, 0)
-THICKGATEOX = (44, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25)}
+from pcells import METAL1, METAL2, NWELL, THICKGATEOX, Device, gate_strap, pin, rect, via1  # noqa: E402
 
 CHANNELS = 4
 BAR = 0.38
 BUS = 0.6
 RAIL = 1.0
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def read_sizes():
-    return {name.upper(): (model, values["w"], values["l"], int(values.get("ng", 1)))
-            for name, (model, values) in pcells.schematic("akeno_mux").items()}
-
-
-class Device:
-    def __init__(self, name, model, w, l, ng):
-        kind = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[model]
-        self.cell = pcells.make(kind, name, w=w, l=l, ng=ng)
-        boxes = {}
-        for polygon in self.cell.polygons:
-            boxes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.bounding_box())
-        active = boxes[ACTIV]
-        self.x0 = min(box[0][0] for box in active)
-        self.y0 = min(box[0][1] for box in active)
-        self.width = max(box[1][0] for box in active) - self.x0
-        self.height = max(box[1][1] for box in active) - self.y0
-        self.strips = sorted((box[0][0] + box[1][0]) / 2 - self.x0 for box in boxes[METAL1])
-        self.gates = sorted((box[0][0] - self.x0, box[1][0] - self.x0) for box in boxes[GATPOLY])
-
-    def place(self, cell, x, y):
-        self.x, self.y = x, y
-        cell.add(gdstk.Reference(self.cell, (x - self.x0, y - self.y0)))
-        return self
-
-
-def via1(cell, x, y):
-    rect(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(cell, METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    rect(cell, METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def gate_strap(cell, device, above):
-    """Poly strap 0.25 um off the active with one contact per finger; returns the Metal1 strap."""
-    top = device.y + device.height
-    y0 = top + 0.25 if above else device.y - 0.55
-    y1 = y0 + 0.30
-    for left, right in device.gates:
-        x0, x1 = device.x + left, device.x + right
-        rect(cell, GATPOLY, x0, min(y0, top) if above else y0, x1, y1 if above else device.y)
-        centre = (x0 + x1) / 2
-        rect(cell, CONT, centre - 0.08, y0 + 0.07, centre + 0.08, y0 + 0.23)
-    first = device.x + (device.gates[0][0] + device.gates[0][1]) / 2
-    last = device.x + (device.gates[-1][0] + device.gates[-1][1]) / 2
-    rect(cell, GATPOLY, device.x + device.gates[0][0], y0, device.x + device.gates[-1][1], y1)
-    strap = (first - 0.13, y0 + 0.02, last + 0.13, y1 - 0.02)
-    rect(cell, METAL1, *strap)
-    return strap
 
 
 def bar(cell, device, parity, y, left=None, right=None):
@@ -190,14 +126,8 @@ def draw_channel(sizes):
     return channel, geometry
 
 
-def pin(cell, layer, name, x0, y0, x1, y1):
-    rect(cell, layer, x0, y0, x1, y1)
-    rect(cell, PIN[layer], x0, y0, x1, y1)
-    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
-
-
 def main():
-    sizes = read_sizes()
+    sizes = pcells.devices("akeno_mux")
     for k in range(1, CHANNELS):
         for device in ("XN1", "XP1", "XN2", "XP2", "XNS"):
             if sizes[f"{device}{k}"] != sizes[f"{device}0"]:

@@ -13,7 +13,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--width", type=int, default=800, help="pixels along the longer side")
     arguments = parser.parse_args()
 
     view = lay.LayoutView()
@@ -22,10 +22,11 @@ def main():
         view.load_layer_props(str(PROPERTIES))
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
-    height = max(200, int(arguments.width * box.height() / max(box.width(), 1e-9)))
+    box = view.cellview(0).layout().top_cell().dbbox()
+    scale = arguments.width / max(box.width(), box.height(), 1e-9)
+    width, height = max(100, int(box.width() * scale)), max(100, int(box.height() * scale))
     Path(arguments.png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(arguments.png, arguments.width, min(height, 1600))
+    view.save_image(arguments.png, width, height)
 
 
 if __name__ == "__main__":

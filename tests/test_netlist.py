@@ -75,3 +75,28 @@ def test_noise_split_needs_a_netlist_for_net_members(tmp_path, capsys):
     assert noise_split.main([str(tmp_path / "none.raw"), "--cell", "akeno_amp=xamp", "--netlist",
                              str(tmp_path / "missing.spice"), "--group", "pair=g:inp"]) == 1
     assert "cannot read the netlist" in capsys.readouterr().err
+
+
+# post scripts of device_bench
+
+def run_bench(tmp_path, monkeypatch, capsys, post):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models needed\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    code = device_bench.main([str(ROOT / "tests" / "cases" / "divider.sp"), "--post", post])
+    return code, capsys.readouterr()
+
+
+def test_post_figures_join_the_deck(tmp_path, monkeypatch, capsys):
+    code, printed = run_bench(tmp_path, monkeypatch, capsys, 'echo "folder_named = $(ls divider.sp | wc -l)"; echo "extra = 2.5"')
+    assert code == 0, printed.err
+    assert "middle_v = 1" in printed.out
+    assert "extra = 2.5" in printed.out
+    assert "folder_named = 1" in printed.out
+
+
+def test_failing_post_fails(tmp_path, monkeypatch, capsys):
+    code, printed = run_bench(tmp_path, monkeypatch, capsys, "echo broken >&2; exit 3")
+    assert code == 1
+    assert "broken" in printed.err

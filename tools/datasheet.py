@@ -17,7 +17,8 @@ import netlist  # noqa: E402
 import noise_split  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-FOLDERS = ("build/signoff/akeno", "build/signoff/akeno_amp", "build/signoff/akeno_mux")
+FOLDERS = ("build/signoff/akeno", "build/signoff/akeno_amp", "build/signoff/akeno_mux", "build/signoff/akeno_clamp",
+           "build/signoff/akeno_bias", "build/signoff/akeno_ls")
 OUTPUT = "doc/datasheet_tables.rst"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED = re.compile(r"(?m)^\* (\S+), extracted by ")
@@ -469,7 +470,7 @@ def write(folders, run, output, root=ROOT, pending_list=None):
             (locked if line.row.locked else own).append(cells)
     header = ["Row", "Description", "Limit", "Worst", "At", "View", "Status"]
     sections["rows"] = [source, ""] + table(f"Rows of the specification, run {run}", [14, 30, 10, 10, 8, 12, 16], header, locked)
-    sections["rows"] += table(f"The project's own rows (signoff/akeno.toml), run {run}", [14, 30, 10, 10, 8, 12, 16], header, own)
+    sections["rows"] += table(f"The project's own rows, run {run}", [14, 30, 10, 10, 8, 12, 16], header, own)
 
     name, folder, config, *_ = next(item for item in runs if item[0] == "akeno")
     sections["corners"] = corner_table(config)

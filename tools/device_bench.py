@@ -10,11 +10,13 @@ control section walks with foreach and @{$device}[...].
 A sign-off row can vary temperature, supply and parameters, never the process or the passive
 sections, so --case runs the deck at the kit's sections named (sf, fs, bcs, wcs) and prints each
 figure as CASE_FIGURE; with --samples it runs that many fixed seeds on the mismatch sections and
-prints the highest and lowest of each figure as CASE_FIGURE_max and CASE_FIGURE_min.
+prints the highest and lowest of each figure as CASE_FIGURE_max and CASE_FIGURE_min. --post runs a
+script after each case's deck, with that case's folder as its run folder, as a deck's post does.
 """
 import argparse
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -87,11 +89,16 @@ def parse_group(text):
     return name, rule
 
 
-def simulate(deck, header, cells, lists, folder):
+def simulate(deck, header, cells, lists, folder, post=None):
     log = spice.run(assemble(deck, header, cells, lists), folder, Path(deck).stem)
     if netlist.has_redefinition(log):
         raise netlist.NetlistError("ngspice saw a subcircuit defined twice, so the run may not be the run's netlist")
     found = spice.values(log)
+    if post:
+        done = subprocess.run(post, shell=True, cwd=folder, capture_output=True, text=True, env=dict(os.environ, ROOT=str(spice.ROOT), SIGNOFF_DIR=str(folder)))
+        if done.returncode != 0:
+            raise netlist.NetlistError(f"post command failed in {folder}: {(done.stderr or done.stdout).strip()}")
+        found.update(spice.values(done.stdout))
     if not found:
         raise netlist.NetlistError(f"{deck} printed no figure")
     return found
@@ -101,23 +108,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck")
     parser.add_argument("--cell", help="SUBCKT=INSTANCE.PATH, e.g. akeno_amp=xcore.xopen.xamp, taken from $SIGNOFF_NETLIST")
+    parser.add_argument("--netlist", action="store_true",
+                        help="take the blocks from $SIGNOFF_NETLIST in place of the deck's schematic includes (implied by --cell)")
     parser.add_argument("--group", action="append", type=parse_group, default=[],
                         help="NAME=RULE with rules g:NET (gate) or n:NET (any terminal) joined by +")
     parser.add_argument("--case", action="append", type=parse_case, default=[],
                         help="NAME:process=sf,temp=-40,vdd=3.6,res=wcs,dvdd=1.08 (passives default to typ)")
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples (seeds 1..N) at every case")
+    parser.add_argument("--post", help="shell command run after the deck with the case folder as its run folder; its figures join the deck's")
     arguments = parser.parse_args(argv)
     if arguments.group and not arguments.cell:
         parser.error("--group needs --cell")
     if arguments.samples and not arguments.case:
         parser.error("--samples needs --case")
-    needed = ["SIGNOFF_DIR"] + (["SIGNOFF_NETLIST"] if arguments.cell else []) + ([] if arguments.case else ["SIGNOFF_HEADER"])
+    if arguments.post and arguments.samples:
+        parser.error("--post runs on single cases, not on mismatch samples")
+    arguments.netlist = arguments.netlist or bool(arguments.cell)
+    needed = ["SIGNOFF_DIR"] + (["SIGNOFF_NETLIST"] if arguments.netlist else []) + ([] if arguments.case else ["SIGNOFF_HEADER"])
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         print(f"device_bench: {', '.join(missing)} not set; run it as a sign-off command bench", file=sys.stderr)
         return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
-    cells = os.environ["SIGNOFF_NETLIST"] if arguments.cell else None
+    cells = os.environ["SIGNOFF_NETLIST"] if arguments.netlist else None
     printed = {}
     try:
         lists = []
@@ -127,10 +140,10 @@ def main(argv=None):
                 parser.error("--cell takes SUBCKT=INSTANCE.PATH")
             lists = group_lists(Path(cells).read_text(), cell, path.lower(), arguments.group)
         if not arguments.case:
-            printed = simulate(arguments.deck, f".include {os.environ['SIGNOFF_HEADER']}\n", cells, lists, folder)
+            printed = simulate(arguments.deck, f".include {os.environ['SIGNOFF_HEADER']}\n", cells, lists, folder, arguments.post)
         for name, entry in arguments.case:
             if not arguments.samples:
-                found = simulate(arguments.deck, spice.header(entry), cells, lists, folder / name)
+                found = simulate(arguments.deck, spice.header(entry), cells, lists, folder / name, arguments.post)
                 printed.update({f"{name}_{figure}": value for figure, value in found.items()})
                 continue
             runs = [simulate(arguments.deck, spice.header(entry, mismatch=True) + f".option seed={seed}\n",
