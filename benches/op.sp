@@ -5,6 +5,10 @@ Akeno operating point at both ends of the input range
 .param vp0=0.7 vp1=1.7 vp2=1.0 vp3=1.4 acvdd=0 acp0=0
 xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_core
 
+* 10 Tohm from every node to ground; without it the operating point failed at fs and -40 C with
+* every leaf extracted (doc/failures.rst, failure 8)
+.option rshunt=1e13
+
 * $m1, $m2, $m5 and $m6 list the fingers of each transistor (tools/device_bench.py)
 .control
 let m1_vsat = 10

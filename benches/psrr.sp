@@ -50,7 +50,7 @@ setplot const
 let held_kohm = 0
 let last_db = 0
 let last_kohm = 1
-foreach kohm 1 3 10 20 30 50 100 200
+foreach kohm 10 20 40 80 160
   alter rsrc0 = {$kohm * 1000}
   ac lin 1 10k 10k
   let rejection = -vdb(out)

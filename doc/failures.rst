@@ -43,7 +43,7 @@ XN1, 4 um wide, pulled QB down against XP1 and XPW with only the core supply on 
 8. Operating point unsolved at fs and -40 C
 -------------------------------------------
 
-At fs, -40 C and 3.6 V the operating point of the core failed with 'timestep too small' at the IBIAS node for 0.7 V and 1.7 V inputs, while a transient from a ramped supply settled the output to 0.69998 V at a 0.7 V input, so the circuit itself works there. The benches fed IBIAS from an ideal 10 uA source. They now give that source 100 Mohm of output resistance, which moves the bias current by under 0.1 %, and the core's operating point converges there for the offset and op benches. The stability bench's operating point still failed at fs, -40 C and a 1.7 V input. With ngspice's rshunt option at 10 Tohm, or with the KLU solver, it converges and the phase margin is 69.6 degrees, so the crossings script runs every case with that shunt. Row m1_saturation_fs_cold keeps the case in CI.
+At fs, -40 C and 3.6 V the operating point of the core failed with 'timestep too small' at the IBIAS node for 0.7 V and 1.7 V inputs, while a transient from a ramped supply settled the output to 0.69998 V at a 0.7 V input, so the circuit itself works there. The benches fed IBIAS from an ideal 10 uA source. They now give that source 100 Mohm of output resistance, which moves the bias current by under 0.1 %, and the core's operating point converges there for the offset and op benches. The stability bench's operating point still failed at fs, -40 C and a 1.7 V input. With ngspice's rshunt option at 10 Tohm, or with the KLU solver, it converges and the phase margin is 69.6 degrees, so the crossings script runs every case with that shunt. Row m1_saturation_fs_cold keeps the case in CI. With the clamp, bias and level shifter extracted too, the op bench's own operating point failed there again ('DC solution failed', every node not a number, op_crossings in the CI run of 9b701b4), so the op bench now carries the same 10 Tohm shunt, which converged on that run's deck.
 
 9. M1 out of saturation at sf, 85 C and wcs rsil
 ------------------------------------------------

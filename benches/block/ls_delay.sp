@@ -7,7 +7,7 @@ vavss avss 0 0
 vdvdd dvdd 0 {dvdd}
 
 * input edge from a core buffer
-vdrive drive 0 pulse(0 {dvdd} 50n 200p 200p 200n 500n)
+vdrive drive 0 pulse(0 {dvdd} 50n 200p 200p 200n 300n)
 xbuf a drive dvdd 0 sg13g2_buf_1
 xls a avdd s0 sb0 dvdd avdd avss akeno_ls
 
@@ -26,7 +26,7 @@ xmux in0 in1 in2 in3 s0 s1 s2 s3 sb0 sb1 sb2 sb3 vin avdd avss akeno_mux
 
 .option method=gear reltol=1e-4
 .control
-tran 50p 500n
+tran 50p 300n
 let half = v(avdd)[0] / 2
 let core = v(dvdd)[0] / 2
 meas tran delay_y_rise trig v(a) val=core rise=1 targ v(s0) val=half rise=1
