@@ -165,7 +165,7 @@ The plan was reviewed before the design, by reading it against the specification
    * - 31
      - Suspected: a high-impedance sensor may not settle by RDY, because VIN's charge is shared with the new pad at a select change.
      - medium
-     - Not confirmed. With every pad driven through 10 kohm the switch settles within 2 ns of the 1 kohm case at ss_hot, because slewing of the buffer, not the pad's recovery, sets the time.
+     - Confirmed in part, with margin. With every pad driven through 10 kohm the switch settled in at most 536 ns (ss_hot), against 544 ns with 1 kohm, because the buffer's slewing sets the time there. At ff_hot, where the buffer is fastest, the pad's recovery shows: 499 ns against 413 ns (CI run of f516859, every leaf extracted). Both stay well inside RDY's 950 ns, so no design change was made.
      - switch_10k bench, rows settle_by_rdy_10k and rdy_after_settling_10k at every corner
    * - 32
      - Suspected: wake and power-down never run with the controller's gates on transistors.
@@ -175,8 +175,8 @@ The plan was reviewed before the design, by reading it against the specification
    * - 33
      - Suspected: two crossings keep thin margins, the mirror share and the phase margin at ss_cold with bcs passives.
      - medium
-     - No design change; both cases run in CI on the five extracted leaves at their own corner. doc/crossings.rst comes from a run on the extracted leaves.
-     - noise_crossings and stability_crossings benches, rows noise_mirror_ss_cold_bcs and phase_margin_ss_cold_bcs
+     - No design change; both cases run in CI on the five extracted leaves at their own corner (9.88 % and 58.2 deg in the CI run of f516859). doc/crossings.rst comes from a run on the extracted leaves of that CI run, which found two more thin mirror shares, 9.88 % at ss and 85 C with bcs passives and 9.78 % at ff, 85 C and 3.0 V, so those run in CI as rows too.
+     - noise_crossings and stability_crossings benches, rows noise_mirror_ss_cold_bcs, noise_mirror_ss_hot_bcs, noise_mirror_ff_hot_low and phase_margin_ss_cold_bcs
    * - 34
      - Drawing the bias blinds both planted bias faults, because they patch only the schematic and every row then simulates the unchanged GDS.
      - high

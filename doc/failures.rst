@@ -78,7 +78,7 @@ With the bias reference ten times as wide, the transistors' 1 V step had not set
 15. Model settling predicted 48 % short from the falling step
 -------------------------------------------------------------
 
-Failure 13 fitted the doublet to the same 0.7 V to 1.7 V switch on which the model's settling is judged, so the agreement was a fit residual. The doublet alone was then fitted to the 1.7 V to 0.7 V switch, with the slew rate from that switch's steepest fall. The model settled the rising switch in 282 ns against the transistors' 543 ns at ss_hot (signoff sim of the model bench, amplifier and mux extracted), because the measured steepest fall left the model slewing faster than the transistors over most of the step and no doublet could make up the difference. The bench now fits the slew rate together with the doublet, to the whole falling step as well as to its tail, on a grid of 14 poles, 10 zero-to-pole ratios and three slew rates about the measured one. On a copy of the ss_cold run's records a grid of 8 poles and 6 ratios had stopped at a doublet that left the falling step 98 ns short, which the wider grid closes. The rising switch then came within 3 % at ss_hot and within 1 % at ss_cold in those trials.
+Failure 13 fitted the doublet to the same 0.7 V to 1.7 V switch on which the model's settling is judged, so the agreement was a fit residual. The doublet alone was then fitted to the 1.7 V to 0.7 V switch, with the slew rate from that switch's steepest fall. The model settled the rising switch in 282 ns against the transistors' 543 ns at ss_hot (signoff sim of the model bench, amplifier and mux extracted), because the measured steepest fall left the model slewing faster than the transistors over most of the step and no doublet could make up the difference. The bench now fits the slew rate together with the doublet, to the whole falling step as well as to its tail, on a grid of 14 poles, 10 zero-to-pole ratios and three slew rates about the measured one. On the ss_cold records a grid of 8 poles and 6 ratios had stopped at a doublet that left the falling step 93 ns short (model bench, signoff sim at ss_cold), which the wider grid closes. In the CI run of f516859, with every leaf extracted, the model's rising switch settled within -1.2, -0.5, 5.1 and 1.1 % of the transistors' at tt, ss_cold, ss_hot and ff_hot.
 
 16. Pair centroids 0.58 um apart in the layout
 ----------------------------------------------
@@ -88,4 +88,4 @@ The pair's 45 fingers a device split 22 and 23 between the two rows of the commo
 17. Power-down released during power-up at ss_cold after XPW's resize
 --------------------------------------------------------------------
 
-XPW was 0.15 by 30 um, under the hv PCell's 0.30 um minimum width, and went to 0.30 by 60 um, which keeps its current (190 nA at ff_hot with the input high, benches/block/ls_powerup.sp) but has four times the gate area. While AVDD rises with DVDD absent, that gate holds QB back against XC, so the power-down latch resolved late and pd_a fell 0.18 V below half of AVDD at AVDD 1.11 V, with AVDD first at ss_cold (signoff sim of the power-up bench with the drawn level shifter; 0.28 V on the schematic). XC went from 4 by 4 to 8 by 8 um, four times its area like XPW's gate. A deck of one level shifter with AVDD rising in 1 us then kept pd_a above half of AVDD at all four corners, the power-up bench met both rows at ss_cold with every leaf extracted, and the delay at ss_hot rose from 1.8 to 3.0 ns on the schematic, against 10 ns.
+XPW was 0.15 by 30 um, under the hv PCell's 0.30 um minimum width, and went to 0.30 by 60 um, which keeps its current (190 nA at ff_hot with the input high, benches/block/ls_powerup.sp) but has four times the gate area. While AVDD rises with DVDD absent, that gate holds QB back against XC, so the power-down latch resolved late and pd_a fell 0.18 V below half of AVDD at AVDD 1.11 V, with AVDD first at ss_cold (signoff sim of the power-up bench with the drawn level shifter; 0.28 V on the schematic). XC went from 4 by 4 to 8 by 8 um, four times its area like XPW's gate. A deck of one level shifter with AVDD rising in 1 us then kept pd_a above half of AVDD at all four corners (schematic, deck not kept), and the delay at ss_hot rose from 1.8 to 3.0 ns on the schematic, against 10 ns. In the CI run of f516859 both power-up rows were met at every corner with every leaf extracted, and the drawn level shifter's delay was 3.81 ns at worst (ss_hot).

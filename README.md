@@ -1,6 +1,6 @@
 # Akeno
 
-Akeno is the analog input path of a precision sensor ADC, built as a hard macro on IHP SG13G2. Four ESD-protected pads feed a transmission-gate 4:1 mux, and a PMOS-input two-stage Miller amplifier in unity gain drives the converter's 4 pF sampling capacitor. A bias mirror fed with 10 uA biases the amplifier and powers it down, and a small controller on the 1.2 V core supply sequences the mux, power-down and wake-up and raises RDY when the output is valid. The input-referred noise is budgeted at 10 kHz: the input pair's channel noise carries most of it, and its flicker noise and the mirror load are held to small shares. The amplifier and the mux switches are drawn by short gdstk scripts on the kit's PCells, with the input pair in common centroid, and every row is judged on their extractions. A Verilog-A model, fitted to the transistors at every corner, runs the records that are too long for transistors, and the controller goes through the kit's OpenROAD flow. doc/datasheet.rst is the reference manual.
+Akeno is the analog input path of a precision sensor ADC, built as a hard macro on IHP SG13G2. Four ESD-protected pads feed a transmission-gate 4:1 mux, and a PMOS-input two-stage Miller amplifier in unity gain drives the converter's 4 pF sampling capacitor. A bias mirror fed with 10 uA biases the amplifier and powers it down, and a small controller on the 1.2 V core supply sequences the mux, power-down and wake-up and raises RDY when the output is valid. The input-referred noise is budgeted at 10 kHz: the input pair's channel noise carries most of it, and its flicker noise and the mirror load are held to small shares. Every analog leaf (pad clamp, mux, amplifier, bias and level shifter) is drawn by a short gdstk script on the kit's PCells, with the input pair, the mirror and the bias mirror in common centroid, and every row is judged on their extractions. A Verilog-A model, fitted to the transistors at every corner, runs the records that are too long for transistors, and the controller goes through the kit's OpenROAD flow. doc/datasheet.rst is the reference manual.
 
 ```
  PAD0 ─[clamp]─┐                        ┌────────── amp ───────────┐
@@ -16,70 +16,79 @@ Akeno is the analog input path of a precision sensor ADC, built as a hard macro 
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25: `.ci/run` on a clean clone of commit 0e31a22 with an empty HOME (signoff 1.6c). It printed SIGNOFF PASS for signoff/akeno_amp.toml, signoff/akeno_mux.toml and signoff/akeno.toml, and took 17 minutes of wall time on 8 cores and 61.1 CPU-minutes. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. doc/datasheet.rst holds every row of the same run, generated from its values, with the noise budget by device at every corner and the plots.
+The figures below come from the CI run of 2026-12-26: `.ci/run` on a clean clone of commit f516859 with an empty HOME and a copy of shared/ beside it (signoff 1.6c). It printed SIGNOFF PASS for all six configurations (signoff/akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml, akeno_ls.toml and akeno.toml), and took 24 minutes of wall time on 8 cores and 91.8 CPU-minutes. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. doc/datasheet.rst holds every row of the same run, generated from its values, with the noise budget by device at every corner and the plots.
 
-The amplifier and the mux switches are drawn, so signoff/akeno.toml simulates their extractions (capacitance only) while the clamps, bias, level shifters and kit standard cells stay schematic. That view is called "drawn blocks extracted" below. signoff/akeno_amp.toml and signoff/akeno_mux.toml judge one locked row on each drawn block alone, with the rest of the path as schematic. The model rows come from the Verilog-A model, fitted at each corner to the core with the drawn blocks extracted.
+All five analog leaves are drawn, so signoff/akeno.toml simulates their extractions (capacitance only), and only the kit's standard cells and the estimated wiring between the blocks (VIN, the feedback wire, VBP, the switch and power-down lines) stay schematic. That view is called "five leaves extracted" below. The configurations of kind analog judge one row on each drawn block alone, with the rest of its bench as schematic. The model rows come from the Verilog-A model, fitted at each corner to the core with the five leaves extracted.
 
 | Row | Limit | Worst | At | View | Status |
 |---|---|---|---|---|---|
-| noise, input-referred at 10 kHz | at most 25 nV/rtHz | 14.12 nV/rtHz | ss_hot | drawn blocks extracted | met |
-| noise (akeno_mux.toml) | at most 25 nV/rtHz | 14.18 nV/rtHz | ss_hot | mux extracted | met |
-| noise_pair_channel, share | at least 60 % | 76.7 % | ss_cold | drawn blocks extracted | met |
-| noise_pair_flicker, share | at most 25 % | 12.1 % | ss_cold | drawn blocks extracted | met |
-| noise_mirror, share | at most 10 % | 9.68 % | ff_hot | drawn blocks extracted | met |
-| psrr_10k | at least 45 dB | 73.0 dB | ss_hot | drawn blocks extracted | met |
-| psrr_1m (stretch) | at least 20 dB | 34.1 dB | ss_hot | drawn blocks extracted | met |
-| settle, 0.7 V to 1.7 V pad into 4 pF | at most 1000 ns | 543 ns | ss_hot | drawn blocks extracted | met |
-| phase_margin, 4 pF | at least 55 deg | 67.7 deg | ff_hot | drawn blocks extracted | met |
-| phase_margin (akeno_amp.toml) | at least 55 deg | 67.7 deg | ff_hot | amplifier extracted | met |
-| powerdown_current, 85 C | at most 0.5 uA | 0.018 uA | ff_hot | drawn blocks extracted | met |
-| wake, EN to 1 mV of a 1.0 V input | at most 5 us | 0.72 us | ss_hot | drawn blocks extracted | met |
-| active_current | at most 320 uA | 248 uA | tt | drawn blocks extracted | met |
-| offset, 3 sigma of 30 samples (stretch) | within 6 mV | -0.62 mV | tt | drawn blocks extracted | met |
-| function_tt, four-channel scan | at most 1 mV | 0.058 mV | tt | drawn blocks extracted | met |
-| function, four-channel scan | at most 1 mV | 0.20 mV | ss_hot | drawn blocks extracted | met |
+| noise, input-referred at 10 kHz | at most 25 nV/rtHz | 14.00 nV/rtHz | ss_hot | five leaves extracted | met |
+| noise (akeno_mux.toml) | at most 25 nV/rtHz | 14.07 nV/rtHz | ss_hot | mux extracted | met |
+| noise_pair_channel, share | at least 60 % | 77.1 % | ss_cold | five leaves extracted | met |
+| noise_pair_flicker, share | at most 25 % | 11.6 % | ss_cold | five leaves extracted | met |
+| noise_mirror, share | at most 10 % | 9.64 % | ff_hot | five leaves extracted | met |
+| psrr_10k | at least 45 dB | 72.5 dB | ss_hot | five leaves extracted | met |
+| psrr_1m (stretch) | at least 20 dB | 33.5 dB | ss_hot | five leaves extracted | met |
+| settle, 0.7 V to 1.7 V pad into 4 pF | at most 1000 ns | 544 ns | ss_hot | five leaves extracted | met |
+| phase_margin, 4 pF | at least 55 deg | 67.1 deg | ff_hot | five leaves extracted | met |
+| phase_margin (akeno_amp.toml) | at least 55 deg | 67.1 deg | ff_hot | amplifier extracted | met |
+| powerdown_current, 85 C | at most 0.5 uA | 0.017 uA | ff_hot | five leaves extracted | met |
+| wake, EN to 1 mV of a 1.0 V input | at most 5 us | 0.72 us | ss_hot | five leaves extracted | met |
+| active_current | at most 320 uA | 248 uA | tt | five leaves extracted | met |
+| offset, 3 sigma of 30 samples (stretch) | within 6 mV | -0.51 mV | tt | five leaves extracted | met |
+| function_tt, four-channel scan | at most 1 mV | 0.059 mV | tt | five leaves extracted | met |
+| function, four-channel scan | at most 1 mV | 0.20 mV | ss_hot | five leaves extracted | met |
 | model_noise, model against transistors at 10 kHz | within 1.5 dB | 0.012 dB | ss_hot | model | met |
-| model_scan, 200 us scan with 1 MHz ripple (stretch) | none | 0.25 mV | tt | model | printed |
+| model_scan, 200 us scan with 1 MHz ripple (stretch) | none | 0.26 mV | tt | model | printed |
 | logic_bench and logic_reset (Icarus) | 0 | 0 | | RTL | met |
 | logic_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.405 ns | | OpenROAD flow | met |
 | logic_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.166 ns | | OpenROAD flow | met |
 | logic_route, routing violations | 0 | 0 | | OpenROAD flow | met |
 
-The project's own rows (signoff/akeno.toml), same run:
+The project's own rows, same run. The first three judge a drawn block alone in its own configuration; the rest are in signoff/akeno.toml.
 
 | Row | Limit | Worst | At | View | Status |
 |---|---|---|---|---|---|
-| offset_systematic, no mismatch | within 0.3 mV | -0.16 mV | ss_hot | drawn blocks extracted | met |
-| m1_saturation, 0.7 and 1.7 V | at least 0.05 V | 0.174 V | ss_hot | amplifier extracted | met |
-| m5_saturation | at least 0.05 V | 0.235 V | ss_cold | amplifier extracted | met |
-| m6_saturation | at least 0.05 V | 0.213 V | ss_hot | amplifier extracted | met |
-| m2_intrinsic_gain, gm/gds | at least 500 | 1433 | ss_hot | amplifier extracted | met |
-| m1_headroom, M1 source-drain voltage | at least 0.25 V | 0.302 V | ss_hot | amplifier extracted | met |
-| settle_by_rdy | at most 950 ns | 543 ns | ss_hot | drawn blocks extracted | met |
-| settle_by_rdy_gates, controller on transistors | at most 950 ns | 436 ns | tt | drawn blocks extracted | met |
-| rdy_after_settling_switch, _gates, _wake, _scan | at most 1 mV | 0.115, 0.045, 0.157, 0.201 mV | ss_hot (gates tt) | drawn blocks extracted | met |
-| overload, pads at -1 V and AVDD + 1 V | at most 1 mV | 0.157 mV | ss_hot | drawn blocks extracted | met |
-| powerup_switches, powerup_pd, clock held | 0 | 0 | all | drawn blocks extracted | met |
-| powerup_switches_clocked, powerup_pd_clocked | 0 | 0 | tt | drawn blocks extracted | met |
-| psrr_avss_10k | at least 45 dB | 58.4 dB | ss_hot | drawn blocks extracted | met |
-| psrr_avss_1m (stretch) | at least 20 dB | 17.0 dB | ss_hot | drawn blocks extracted | missed (stretch, gates nothing) |
-| ls_delay, A to Y or YB | at most 10 ns | 1.82 ns | ss_hot | mux extracted | met |
-| ls_delay_sf_cold (sf, -40 C, 3.6 V, DVDD 1.08 V) | at most 10 ns | 1.11 ns | own corner | schematic | met |
-| ls_delay_ss_cold_high (ss, -40 C, 3.6 V, wcs) | at most 10 ns | 1.36 ns | own corner | schematic | met |
-| ls_delay_mismatch, 12 samples at sf, -40 C, 3.6 V | at most 10 ns | 1.13 ns | own corner | schematic | met |
-| m1_saturation_sf_hot (sf, 85 C, 3.0 V, wcs) | at least 0.05 V | 0.123 V | own corner | amplifier extracted | met |
-| m1_saturation_fs_cold (fs, -40 C, 3.6 V) | at least 0.05 V | 0.752 V | own corner | amplifier extracted | met |
-| model_extracted, pair fingers in the fitted netlist | at least 90 | 90 | all | model bench | met |
-| model_noise_own, model at 10 kHz | at most 25 nV/rtHz | 13.7 nV/rtHz | ss_hot | model | met |
-| model_settle_own, model switch into 1 mV | at most 1000 ns | 514 ns | ss_hot | model | met |
-| model_psrr_10k_agreement, _1m_agreement | within 2 dB | -0.48, -1.41 dB | ff_hot, ss_hot | model | met |
-| model_settle_agreement | within 15 % | -5.2 % | ss_hot | model | met |
+| clamp_leak (akeno_clamp.toml), AVDD current into one pad at 1.7 V | at most 20 nA | 1.13 nA | ff_hot | clamp extracted | met |
+| bias_start (akeno_bias.toml), VBP within 1 % after PD falls | at most 1 us | 0.32 us | ss_cold | bias extracted | met |
+| ls_delay (akeno_ls.toml), A to Y or YB | at most 10 ns | 3.81 ns | ss_hot | level shifter extracted | met |
+| offset_systematic, no mismatch | within 0.3 mV | -0.16 mV | ss_hot | five leaves extracted | met |
+| m1_saturation, 0.7 and 1.7 V | at least 0.05 V | 0.171 V | ss_hot | five leaves extracted | met |
+| m5_saturation | at least 0.05 V | 0.237 V | ss_cold | five leaves extracted | met |
+| m6_saturation | at least 0.05 V | 0.213 V | ss_hot | five leaves extracted | met |
+| m2_intrinsic_gain, gm/gds | at least 500 | 1438 | ss_hot | five leaves extracted | met |
+| m1_headroom, M1 source-drain voltage | at least 0.25 V | 0.299 V | ss_hot | five leaves extracted | met |
+| settle_by_rdy | at most 950 ns | 544 ns | ss_hot | five leaves extracted | met |
+| settle_by_rdy_10k, every pad through 10 kohm | at most 950 ns | 536 ns | ss_hot | five leaves extracted | met |
+| settle_by_rdy_gates, controller on transistors | at most 950 ns | 435 ns | tt | five leaves extracted | met |
+| rdy_after_settling_switch, _10k, _gates, _wake, _scan | at most 1 mV | 0.115, 0.113, 0.045, 0.157, 0.201 mV | ss_hot (gates tt) | five leaves extracted | met |
+| overload, pads at -1 V and AVDD + 1 V | at most 1 mV | 0.157 mV | ss_hot | five leaves extracted | met |
+| powerup_switches, powerup_pd, clock held | 0 | 0 | all | five leaves extracted | met |
+| powerup_switches_clocked, powerup_pd_clocked | 0 | 0 | tt | five leaves extracted | met |
+| psrr_avss_10k | at least 45 dB | 58.5 dB | ss_hot | five leaves extracted | met |
+| psrr_10k_rs10k, pad 0 through 10 kohm | at least 45 dB | 55.0 dB | ss_hot | five leaves extracted | met |
+| psrr_avss_1m (stretch) | at least 20 dB | 17.1 dB | ss_hot | five leaves extracted | missed (stretch, gates nothing) |
+| ls_delay, A to Y or YB into a mux channel | at most 10 ns | 3.81 ns | ss_hot | level shifter and mux extracted | met |
+| ls_delay_sf_cold (sf, -40 C, 3.6 V, DVDD 1.08 V) | at most 10 ns | 2.15 ns | own corner | level shifter and mux extracted | met |
+| ls_delay_ss_cold_high (ss, -40 C, 3.6 V, wcs) | at most 10 ns | 2.75 ns | own corner | level shifter and mux extracted | met |
+| ls_delay_mismatch, 12 samples at sf, -40 C, 3.6 V | at most 10 ns | 2.20 ns | own corner | level shifter and mux extracted | met |
+| m1_saturation_sf_hot (sf, 85 C, 3.0 V, wcs) | at least 0.05 V | 0.119 V | own corner | five leaves extracted | met |
+| m1_saturation_fs_cold (fs, -40 C, 3.6 V) | at least 0.05 V | 0.749 V | own corner | five leaves extracted | met |
+| noise_mirror_ss_cold_bcs (ss, -40 C, 3.0 V, bcs) | at most 10 % | 9.88 % | own corner | five leaves extracted | met |
+| phase_margin_ss_cold_bcs (ss, -40 C, 3.0 V, bcs) | at least 55 deg | 58.2 deg | own corner | five leaves extracted | met |
+| model_extracted, pair fingers in the fitted netlist | at least 90 | 96 | all | model bench | met |
+| model_noise_own, model at 10 kHz | at most 25 nV/rtHz | 13.6 nV/rtHz | ss_hot | model | met |
+| model_settle_own, model switch into 1 mV | at most 1000 ns | 571 ns | ss_hot | model | met |
+| model_psrr_10k_agreement, _1m_agreement | within 2 dB | 0.17, -0.95 dB | ss_cold, ss_hot | model | met |
+| model_settle_agreement, rising switch, fitted on the falling one | within 15 % | 5.1 % | ss_hot | model | met |
 
-Areas of the drawn blocks (reported, not binding), from the same run: akeno_amp 28,357 um2 (204 by 139 um) and akeno_mux 2,625 um2 (35 by 75 um). doc/plots holds a picture of each. The project's own rule script (layout/rules.py) found no LU.b or wide-metal spacing violation on either GDS.
+One row misses: the stretch row psrr_avss_1m prints 17.1 dB against 20 dB at ss_hot (17.1 to 20.9 dB over the corners, met at tt and ss_cold). It gates nothing and stands in signoff/pending. With a 10 kohm source the rejection from AVDD keeps 45 dB at 10 kHz up to 32.5 kohm (ss_hot). Wake and power-down run with the controller as its co-simulated gate netlist; only the switch runs with the controller on transistors (tt), and the macro's own row, which is to run wake on the controller's transistors, is not built yet (signoff/pending).
 
-Five planted faults were caught in the same run: bias_reference_wide (the bias reference ten times as wide) by the noise row, the same patch as bias_reference_wide_model by the refitted model's own noise row (27.9 to 43.1 nV/rtHz), miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier, pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench. The crossings of the specification's ranges are tabled in doc/crossings.rst (run on dbd7854, no miss), and `make model-records` runs the model's long records into doc/model_records.rst.
+Areas of the drawn blocks (reported, not binding), from the same run: akeno_amp 28,357 um2 (204 by 139 um), akeno_bias 2,885 um2 (81 by 36 um), akeno_mux 2,625 um2 (35 by 75 um), akeno_clamp 1,675 um2 (28 by 60 um) and akeno_ls 854 um2 (63 by 14 um). doc/plots holds a picture of each. The layout scripts printed centroid offsets of 0.000 um for M1/M2, M3/M4 and xmb1/xmb2. The project's own rule script (layout/rules.py) found no LU.b or wide-metal spacing violation on any of the five GDS.
 
-signoff/pending lists two suspected faults of the tools, each with the project's own check that stands in. No row is unmet.
+Five planted faults were caught in the same run: bias_reference_wide (the bias reference ten times as wide, rebuilt into the bias GDS) by the noise row, the same patch as bias_reference_wide_model by the refitted model's own noise row, miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier, pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench. The crossings of the specification's ranges are tabled in doc/crossings.rst, run on the five extracted leaves of the same CI run, and `make model-records` runs the model's long records into doc/model_records.rst.
+
+signoff/pending lists two suspected faults of the tools, each with the project's own check that stands in, the stretch miss above, one crossing case (M1's headroom at sf, 85 C with wcs passives, 0.247 V against the 0.25 V of the locked corners, with M1 still saturated), and the macro, its views, the controller's compact flow and the two modes, which are not built yet.
 
 ### CPU time by bench
 
@@ -121,8 +130,9 @@ From the same run. Each figure is the sum of the wall times of a bench's runs, t
 | EN | in | DVDD | Enable. Low powers the macro down at once, with or without CLK; the release is synchronised |
 | SEL[1:0] | in | DVDD | Channel select, synchronous to CLK |
 | RDY | out | DVDD | Output valid. Low while SEL differs from the channel being served, so a converter that changes SEL at one edge never reads RDY of the old channel at the next |
-| AVDD, AVSS | supply | | 3.0 to 3.6 V |
-| DVDD, DVSS | supply | | 1.08 to 1.32 V |
+| AVDD | supply | | 3.0 to 3.6 V |
+| AVSS | supply | | Ground of the whole macro. Every substrate tie joins the one p-substrate, so the controller and the level shifters' inverters sit on AVSS, and the chip's digital ground (DVSS) joins it there |
+| DVDD | supply | | 1.08 to 1.32 V |
 
 RDY rises 19 clock cycles (0.95 us at 20 MHz) after the edge that takes a new select, and 42 cycles (2.1 us) after EN rises. A select change during wake-up restarts the settle count and leaves the wake count running.
 
@@ -134,22 +144,22 @@ Two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, builds the gm/ID tables, the amplifier sizes, the controller's gate netlist and its Icarus image, the compiled model, the GDS of the drawn blocks and their pictures, runs `signoff run` on signoff/akeno_amp.toml, signoff/akeno_mux.toml and signoff/akeno.toml, prints signoff/pending, and writes the datasheet's tables and plots from the run |
-| `make check` | Builds the same views, measures LU.b and the wide-metal spacing on both GDS (layout/rules.py) and runs the tests (pytest) |
+| `make` | Installs the Python packages, builds the gm/ID tables, the amplifier sizes, the controller's gate netlist and its Icarus image, the compiled model, the GDS of the five drawn blocks and their pictures, runs `signoff run` on signoff/akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml, akeno_ls.toml and akeno.toml, prints signoff/pending, and writes the datasheet's tables and plots from the run |
+| `make check` | Builds the same views, measures LU.b and the wide-metal spacing on every GDS (layout/rules.py) and runs the tests (pytest) |
 
-`.ci/run` runs `make check`, the sign-off and `make datasheet`, and prints its wall time and the CPU time of everything it ran. In the switch, wake and scan benches the controller runs as its Yosys gate netlist in Icarus through d_cosim, so every analog block stays on transistors at 1 ns steps. The power-up benches and one switch run keep the controller on transistors (doc/failures.rst, failure 6). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst. `make model-records` runs the model's transfer and noise from 1 Hz on the model cards of the last sign-off run and writes doc/model_records.rst, and `make flow` runs the controller's flow alone. One bench at one corner runs with `signoff sim signoff/akeno.toml BENCH --corner CORNER`, or outside sign-off with `python3 tools/spice.py benches/BENCH.sp --corner CORNER`.
+`.ci/run` runs `make check`, the sign-off and `make datasheet`, and prints its wall time and the CPU time of everything it ran. In the switch, wake and scan benches the controller runs as its Yosys gate netlist in Icarus through d_cosim, so every analog block stays on transistors at 1 ns steps. The power-up benches and one switch run keep the controller on transistors (doc/failures.rst, failure 6). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges on the extracted leaves of the last sign-off run of signoff/akeno.toml, outside CI, and writes doc/crossings.rst. `make model-records` runs the model's transfer and noise from 1 Hz on the model cards of the last sign-off run and writes doc/model_records.rst, and `make flow` runs the controller's flow alone. One bench at one corner runs with `signoff sim signoff/akeno.toml BENCH --corner CORNER`, or outside sign-off with `python3 tools/spice.py benches/BENCH.sp --corner CORNER`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | One block a file: akeno_clamp, akeno_mux, akeno_amp, akeno_bias, akeno_ls, and akeno_core and akeno above them |
-| layout | gdstk scripts of akeno_amp and akeno_mux on the kit's PCells, the rule script for LU.b and wide-metal spacing, and the picture script |
+| layout | gdstk scripts of the five leaves on the kit's PCells with their shared steps (pcells.py), the rule script for LU.b and wide-metal spacing, and the picture script |
 | rtl | The controller, akeno_ctrl.sv |
 | model | The Verilog-A model of the core, akeno.va |
 | flow | Yosys synthesis of the controller to sg13g2 cells for the benches, and the controller's OpenROAD flow (flow/run.py) with its configuration and SDC |
 | benches | ngspice decks of the sign-off rows, the controller's Icarus bench and its d_cosim wrapper, block-level decks in benches/block, and the model bench's decks in benches/model |
 | tools | gm/ID sweeps, amplifier sizing, the gate netlist writer, noise split, settling and scan measurements, the bench runner that finds devices by their nets and runs own corners, the crossings script, the model's fit and bench, and the datasheet's tables and plots |
 | tests | pytest known-answer tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| signoff | The configurations, the locked limits and the pending list |
+| signoff | The configurations, the locked limits, the project's own limits of the clamp, bias and level shifter, and the pending list |
 | doc | Datasheet (datasheet.rst with its generated tables), design review, design failures, corner crossings, and the plots and layout pictures in doc/plots |
