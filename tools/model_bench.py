@@ -52,8 +52,8 @@ RECORDS = {
     "cin": "capacitance of selected pad 0 at 100 kHz less that of pad 1 (core_ac.sp, closed_transistor.txt)",
     "ron": "pad 0 to VIN resistance at 1.0 V (mux_ron.sp)",
     "a0, gbw, fp2": "loop gain by Tian's injection up to 30 MHz (core_ac.sp, loop_transistor.txt)",
-    "fdoublet_pole, fdoublet_zero": "switch from 1.7 V to 0.7 V after its first pass through 0.7 V (core_step.sp, step_down_transistor.txt)",
-    "slew_rate": "the same switch, whole record from the select change; its steepest fall between 1.5 V and 0.9 V is the starting point (core_step.sp, step_down_transistor.txt)",
+    "fdoublet_pole, fdoublet_zero, slew_rate": "switch from 1.7 V to 0.7 V, the whole step and its tail from the first pass through 0.7 V, "
+                                                "starting from the steepest fall between 1.5 and 0.9 V (core_step.sp, step_down_transistor.txt)",
     "noise_white, noise_flicker, flicker_exponent": "input-referred noise from 50 to 300 Hz and 50 to 300 kHz (core_ac.sp, noise_transistor.raw)",
     "k_supply, fz_supply, fp_supply": "AVDD to OUT gain from 10 Hz to 3 kHz, 30 to 300 kHz and 3 to 10 MHz (core_ac.sp, supply_transistor.txt)",
     "vos, vos_slope, vos_curve, vcentre": "dc error at 0.7, 1.0 and 1.7 V (core_ac.sp)",

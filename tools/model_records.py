@@ -86,6 +86,10 @@ def main():
         text += [f"   * - {name}", f"     - {figures['error_max_mv']:.3f}", f"     - {figures['error_span_mv']:.3f}",
                  f"     - {figures['vn_1hz_nv']:.0f}", f"     - {figures['vn_10k_nv']:.2f}",
                  f"     - {figures['corner_hz']:.0f}", f"     - {figures['rms_uv']:.2f}"]
+    text += ["", "Each card's parameters were fitted by the model bench to these transistor records of the same run:", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Parameters", "     - Record"]
+    for names, source in model_bench.RECORDS.items():
+        text += [f"   * - {names}", f"     - {source}"]
     Path(arguments.out).write_text("\n".join(text) + "\n")
     print(f"model_records: {len(rows)} corners; table in {arguments.out}")
     return 0

@@ -16,7 +16,7 @@ Akeno is the analog input path of a precision sensor ADC, built as a hard macro 
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26: `.ci/run` on a clean clone of commit f516859 with an empty HOME and a copy of shared/ beside it (signoff 1.6c). It printed SIGNOFF PASS for all six configurations (signoff/akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml, akeno_ls.toml and akeno.toml), and took 24 minutes of wall time on 8 cores and 91.8 CPU-minutes. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. doc/datasheet.rst holds every row of the same run, generated from its values, with the noise budget by device at every corner and the plots.
+The figures below come from the CI run of 2026-12-26: `.ci/run` on a clean clone of commit b58deba with an empty HOME and a copy of shared/ beside it (signoff 1.6c). It printed SIGNOFF PASS for all six configurations (signoff/akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml, akeno_ls.toml and akeno.toml), and took 27 minutes of wall time on 8 cores and 92.6 CPU-minutes. The CI run of f516859 before it gave the same figure for every row that both ran. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. doc/datasheet.rst holds every row of the same run, generated from its values, with the noise budget by device at every corner and the plots.
 
 All five analog leaves are drawn, so signoff/akeno.toml simulates their extractions (capacitance only), and only the kit's standard cells and the estimated wiring between the blocks (VIN, the feedback wire, VBP, the switch and power-down lines) stay schematic. That view is called "five leaves extracted" below. The configurations of kind analog judge one row on each drawn block alone, with the rest of its bench as schematic. The model rows come from the Verilog-A model, fitted at each corner to the core with the five leaves extracted.
 
@@ -75,6 +75,8 @@ The project's own rows, same run. The first three judge a drawn block alone in i
 | m1_saturation_sf_hot (sf, 85 C, 3.0 V, wcs) | at least 0.05 V | 0.119 V | own corner | five leaves extracted | met |
 | m1_saturation_fs_cold (fs, -40 C, 3.6 V) | at least 0.05 V | 0.749 V | own corner | five leaves extracted | met |
 | noise_mirror_ss_cold_bcs (ss, -40 C, 3.0 V, bcs) | at most 10 % | 9.88 % | own corner | five leaves extracted | met |
+| noise_mirror_ss_hot_bcs (ss, 85 C, 3.0 V, bcs) | at most 10 % | 9.88 % | own corner | five leaves extracted | met |
+| noise_mirror_ff_hot_low (ff, 85 C, 3.0 V, bcs) | at most 10 % | 9.78 % | own corner | five leaves extracted | met |
 | phase_margin_ss_cold_bcs (ss, -40 C, 3.0 V, bcs) | at least 55 deg | 58.2 deg | own corner | five leaves extracted | met |
 | model_extracted, pair fingers in the fitted netlist | at least 90 | 96 | all | model bench | met |
 | model_noise_own, model at 10 kHz | at most 25 nV/rtHz | 13.6 nV/rtHz | ss_hot | model | met |
@@ -86,37 +88,38 @@ One row misses: the stretch row psrr_avss_1m prints 17.1 dB against 20 dB at ss_
 
 Areas of the drawn blocks (reported, not binding), from the same run: akeno_amp 28,357 um2 (204 by 139 um), akeno_bias 2,885 um2 (81 by 36 um), akeno_mux 2,625 um2 (35 by 75 um), akeno_clamp 1,675 um2 (28 by 60 um) and akeno_ls 854 um2 (63 by 14 um). doc/plots holds a picture of each. The layout scripts printed centroid offsets of 0.000 um for M1/M2, M3/M4 and xmb1/xmb2. The project's own rule script (layout/rules.py) found no LU.b or wide-metal spacing violation on any of the five GDS.
 
-Five planted faults were caught in the same run: bias_reference_wide (the bias reference ten times as wide, rebuilt into the bias GDS) by the noise row, the same patch as bias_reference_wide_model by the refitted model's own noise row, miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier, pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench. The crossings of the specification's ranges are tabled in doc/crossings.rst, run on the five extracted leaves of the same CI run, and `make model-records` runs the model's long records into doc/model_records.rst.
+Five planted faults were caught in the same run: bias_reference_wide (the bias reference ten times as wide, rebuilt into the bias GDS) by the noise row, the same patch as bias_reference_wide_model by the refitted model's own noise row, miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier, pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench. The crossings of the specification's ranges are tabled in doc/crossings.rst, run on the five extracted leaves of the CI run of f516859 (the leaves are the same in b58deba), which found the two thin mirror shares that are now rows, and `make model-records` runs the model's long records into doc/model_records.rst.
 
 signoff/pending lists two suspected faults of the tools, each with the project's own check that stands in, the stretch miss above, one crossing case (M1's headroom at sf, 85 C with wcs passives, 0.247 V against the 0.25 V of the locked corners, with M1 still saturated), and the macro, its views, the controller's compact flow and the two modes, which are not built yet.
 
 ### CPU time by bench
 
-From the same run. Each figure is the sum of the wall times of a bench's runs, taken from their run folders' file times. The runs are single-threaded (the flow uses two threads), but with more runs than cores a run's wall time can exceed its CPU time, so these are upper bounds. The last line is the rest of the total that .ci/run printed: the build, the tests, the rule script, DRC, LVS, extraction, the datasheet and the sign-off's own work.
+From the same run. ngspice reports no CPU time, so the table starts from the wall time of every run, taken from the file times of its log (from the command line written at its start to the log's last line). Those add up to 106.3 minutes, more than the 92.6 CPU-minutes that .ci/run printed, because the runs outnumbered the 8 cores. The build, the tests, the rule script and DRC, LVS and extraction of the five blocks were measured apart with /usr/bin/time on a clean clone of f516859 (0.7 and 1.3 CPU-minutes), and about 0.7 more is the datasheet and the sign-off's own work; that 2.7 is the last line. The benches' wall times are scaled by one factor (0.848) so that the rows add up to the printed total. Each row is therefore an estimate, and its share of the whole is the measured one. The runs are single-threaded except the flow, which uses two threads.
 
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| powerup (clock held, 1 ns steps) | 4 | 13.3 |
-| switch_gates (controller on transistors, 0.1 ns steps, tt) | 1 | 11.9 |
-| model_scan (fit, then the 200 us scan on the model) | 4 | 4.3 |
-| powerup_clocked (1 ns steps, tt) | 1 | 4.2 |
-| scan | 4 | 4.2 |
-| faults (five; the model fault reruns the model bench at four corners) | 14 | 4.2 |
-| model (fit and agreement) | 4 | 3.3 |
-| switch | 4 | 2.0 |
-| wake_select | 4 | 1.6 |
-| offset | 34 | 1.4 |
-| ls_delay | 4 | 1.4 |
-| wake | 4 | 1.2 |
-| ctrl_flow (OpenROAD flow) | 1 | 1.0 |
-| noise | 4 | 1.0 |
-| stability, both configurations | 8 | 1.0 |
-| powerdown | 4 | 0.9 |
-| ls_mismatch | 12 samples | 0.7 |
-| noise (akeno_mux.toml) | 4 | 0.5 |
-| overload, psrr, op, supply, ls_crossings, op_crossings, ctrl_sim | 16 | 1.8 |
-| build, tests, rule script, DRC, LVS, extraction, datasheet, sign-off | | 1.2 |
-| total, as printed by .ci/run | | 61.1 |
+| Bench | Runs | Wall-minutes | CPU-minutes, scaled |
+|---|---|---|---|
+| powerup (clock held, 1 ns steps, controller on transistors) | 4 | 20.5 | 17.4 |
+| switch_gates (controller on transistors, 0.1 ns steps, tt) | 1 | 17.1 | 14.5 |
+| model_scan (fit, then the 200 us scan on the model) | 4 | 9.2 | 7.8 |
+| model (fit and agreement) | 4 | 8.3 | 7.0 |
+| faults (five; the model fault refits the model at four corners) | 5 faults | 7.2 | 6.1 |
+| scan | 4 | 6.9 | 5.9 |
+| powerup_clocked (1 ns steps, tt) | 1 | 6.4 | 5.4 |
+| ls_mismatch | 12 samples | 4.1 | 3.4 |
+| switch_10k | 4 | 3.6 | 3.0 |
+| noise_crossings, stability_crossings, op_crossings, ls_crossings | 8 cases | 2.9 | 2.4 |
+| switch | 4 | 2.3 | 1.9 |
+| wake_select | 4 | 2.2 | 1.9 |
+| psrr | 4 | 2.0 | 1.7 |
+| offset | 34 | 2.0 | 1.7 |
+| ctrl_flow (OpenROAD flow) | 1 | 1.6 | 1.3 |
+| wake | 4 | 1.5 | 1.3 |
+| noise | 4 | 1.4 | 1.2 |
+| ls_delay | 4 | 1.1 | 0.9 |
+| overload, powerdown, stability, op, supply, ctrl_sim | 18 | 3.9 | 3.3 |
+| rows of the five drawn blocks' own configurations | 17 | 2.1 | 1.8 |
+| build, tests, rule script, DRC, LVS, extraction, datasheet, sign-off | | | 2.7 |
+| total, as printed by .ci/run | | 106.3 | 92.6 |
 
 ## Ports
 
