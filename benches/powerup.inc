@@ -14,10 +14,17 @@ xtsel0 sel0 dvdd 0 sg13g2_tielo
 xtsel1 sel1 dvdd 0 sg13g2_tielo
 xdut pad0 pad1 pad2 pad3 out ibias clk rst_n en sel0 sel1 rdy avdd 0 dvdd akeno
 
+* reset re-reads the deck and drops what an option command in the control section set, so KLU
+* stands as a netlist option; the integration stays ngspice's default (trapezoidal), because gear
+* stopped with 'timestep too small' at the clock tie at ss_cold (doc/failures.rst, failure 18).
+* Only the nodes that the rows read are kept.
+.options klu
+.save v(avdd) v(xdut.xcore.xopen.pd_a) v(xdut.xcore.xopen.s0_a) v(xdut.xcore.xopen.s1_a)
++ v(xdut.xcore.xopen.s2_a) v(xdut.xcore.xopen.s3_a)
+
 * once AVDD is above 1 V, a switch counts as closed when its gate passes half of AVDD,
 * and power-down as released when pd_a falls below half of it
 .control
-option method=gear klu
 let closed = 0
 let released = 0
 foreach order 1 2

@@ -89,3 +89,10 @@ The pair's 45 fingers a device split 22 and 23 between the two rows of the commo
 --------------------------------------------------------------------
 
 XPW was 0.15 by 30 um, under the hv PCell's 0.30 um minimum width, and went to 0.30 by 60 um, which keeps its current (190 nA at ff_hot with the input high, benches/block/ls_powerup.sp) but has four times the gate area. While AVDD rises with DVDD absent, that gate holds QB back against XC, so the power-down latch resolved late and pd_a fell 0.18 V below half of AVDD at AVDD 1.11 V, with AVDD first at ss_cold (signoff sim of the power-up bench with the drawn level shifter; 0.28 V on the schematic). XC went from 4 by 4 to 8 by 8 um, four times its area like XPW's gate. A deck of one level shifter with AVDD rising in 1 us then kept pd_a above half of AVDD at all four corners (schematic, deck not kept), and the delay at ss_hot rose from 1.8 to 3.0 ns on the schematic, against 10 ns. In the CI run of f516859 both power-up rows were met at every corner with every leaf extracted, and the drawn level shifter's delay was 3.81 ns at worst (ss_hot).
+
+18. Options lost at reset, and a falling step that did not pin the doublet
+--------------------------------------------------------------------------
+
+The power-up decks set gear and KLU with an option command in their control section and then call reset before each supply order, and the model's step deck set gear and a 1e-4 relative tolerance the same way before the reset that starts its falling switch. Reset re-reads the deck and drops what the option command set: every power-up run used ngspice's default sparse solver and trapezoidal integration, and the falling switch ran at the default tolerance (the logs of the CI run of d3748f2 say 'Using SPARSE 1.3' after each reset). That run also printed 103.3 CPU-minutes, over the 100 allowed, and power-up took 18.4 minutes of it, 8.1 at ss_cold alone. The options now stand as netlist options, which reset keeps. With gear and KLU the power-up run at ss_cold stopped with 'timestep too small' at the clock tie at 2.24 us, so power-up keeps the trapezoidal integration it has always run with and takes KLU, and ss_cold then took 184 s of CPU against 487 s, with both rows met (signoff sim of the power-up bench at ss_cold, five leaves extracted).
+
+With the falling switch at gear and 1e-4, its record moved by at most 7 mV during slewing and its settling by 0.7 ns at tt, yet the fit of slew rate and doublet moved from a 2.08 MHz pole and 2.99 MHz zero to 5.38 and 7.43 MHz, and the model settled the rising switch 24.5 % short of the transistors at tt (signoff sim of the model bench at four corners; -4.2, 2.5 and 1.2 % at ss_cold, ss_hot and ff_hot). The two doublets fitted the falling step within 2 % of each other's residual, so that step alone does not pin the doublet. The fit now also matches a small switch, from 1.0 V to 1.05 V, which the pair follows without slewing and whose tail is the doublet's, and the rising switch then settled within 2.3, 0.6, 3.9 and 1.2 % of the transistors at tt, ss_cold, ss_hot and ff_hot (same bench and view). The model and model_scan benches now share one fit at each corner (tools/model_bench.py keeps it under build/model/fits, named by a hash of what it reads), and the model's decks run without the kit's compiled models, which they do not use.

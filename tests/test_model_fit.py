@@ -171,3 +171,32 @@ def test_pad_capacitance_needs_its_vectors(tmp_path):
     write_complex(tmp_path / "pad.txt", FREQUENCY, {"v(pad0)": np.ones(len(FREQUENCY)), "v(src0)": np.ones(len(FREQUENCY))})
     with pytest.raises(model_bench.BenchError):
         model_bench.pad_capacitance(tmp_path / "pad.txt", "pad1", "src1")
+
+
+def fit_folder(base, name, cells_text):
+    """A run folder as sign-off writes it: header, and cells headed by the bench's name."""
+    folder = base / name
+    folder.mkdir()
+    (folder / "header.spice").write_text("* tt\n.temp 27\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {name}\n{cells_text}")
+    return folder
+
+
+@pytest.mark.parametrize("same", [True, False])
+def test_fit_key_follows_the_netlist_not_the_folder(tmp_path, monkeypatch, same):
+    corner = {"vdd": 3.3, "dvdd": 1.2, "temp": 27.0}
+    cells = ".subckt akeno_amp a b\nr1 a b 1k\n.ends akeno_amp\n"
+    keys = []
+    for name, text in (("model", cells), ("model_scan", cells if same else cells.replace("1k", "10k"))):
+        folder = fit_folder(tmp_path, name, text)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+        keys.append(model_bench.fit_key(corner, folder, f".include {folder / 'header.spice'}\n", str(folder / "cells.spice")))
+    assert (keys[0] == keys[1]) == same
+
+
+def test_fit_key_follows_the_corner(tmp_path, monkeypatch):
+    folder = fit_folder(tmp_path, "model", ".subckt akeno_amp a b\nr1 a b 1k\n.ends akeno_amp\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    header, cells = f".include {folder / 'header.spice'}\n", str(folder / "cells.spice")
+    hot = model_bench.fit_key({"vdd": 3.3, "dvdd": 1.2, "temp": 85.0}, folder, header, cells)
+    assert hot != model_bench.fit_key({"vdd": 3.3, "dvdd": 1.2, "temp": 27.0}, folder, header, cells)

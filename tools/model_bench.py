@@ -9,10 +9,21 @@ schematic. Noise is fitted below 300 Hz and above 50 kHz, and supply gain away f
 1 MHz, so the figures at those frequencies are predictions of the model, not fitted points. The slew
 rate and the doublet come from the 1.7 V to 0.7 V switch, so the settling of the 0.7 V to 1.7 V switch,
 on which the model is judged, is a prediction too.
+
+The model and model_scan benches fit the same model to the same transistors at each corner. The fit
+is kept under build/model/fits, named by a hash of everything it reads (the run's netlist and corner
+header, the decks as assembled, the model's source and these tools), so whichever of the two comes
+second at a corner copies the first one's transistor records and parameters instead of simulating
+them again, and fit_source.txt in its folder says which it did. A changed netlist, such as a planted
+fault's, gives another hash and a fit of its own.
 """
 import argparse
+import fcntl
+import hashlib
+import json
 import math
 import os
+import shutil
 import re
 import sys
 from pathlib import Path
@@ -32,6 +43,13 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "akeno.osdi"
 SOURCE = ROOT / "model" / "akeno.va"
+FITS = ROOT / "build" / "model" / "fits"
+TOOLS = ("model_bench.py", "model_fit.py", "settle.py", "noise_split.py", "spice.py", "device_bench.py", "netlist.py")
+# the transistor records, logs and trial runs of a fit, which the agreement figures read again
+RECORDS_KEPT = ("noise_transistor.raw", "supply_transistor.txt", "closed_transistor.txt", "open_transistor.txt",
+                "loop_transistor.txt", "step_transistor.txt", "step_down_transistor.txt", "step_small_transistor.txt",
+                "core_ac.log",
+                "core_step.log", "mux_ron.log")
 
 NOISE_BANDS = [(50, 300), (50e3, 300e3)]
 SUPPLY_BANDS = [(10, 3e3), (30e3, 300e3), (3e6, 10e6)]
@@ -53,7 +71,8 @@ RECORDS = {
     "ron": "pad 0 to VIN resistance at 1.0 V (mux_ron.sp)",
     "a0, gbw, fp2": "loop gain by Tian's injection up to 30 MHz (core_ac.sp, loop_transistor.txt)",
     "fdoublet_pole, fdoublet_zero, slew_rate": "switch from 1.7 V to 0.7 V, the whole step and its tail from the first pass through 0.7 V, "
-                                                "starting from the steepest fall between 1.5 and 0.9 V (core_step.sp, step_down_transistor.txt)",
+                                                "starting from the steepest fall between 1.5 and 0.9 V, and the switch from 1.0 V to 1.05 V "
+                                                "(core_step.sp, step_down_transistor.txt, step_small_transistor.txt)",
     "noise_white, noise_flicker, flicker_exponent": "input-referred noise from 50 to 300 Hz and 50 to 300 kHz (core_ac.sp, noise_transistor.raw)",
     "k_supply, fz_supply, fp_supply": "AVDD to OUT gain from 10 Hz to 3 kHz, 30 to 300 kHz and 3 to 10 MHz (core_ac.sp, supply_transistor.txt)",
     "vos, vos_slope, vos_curve, vcentre": "dc error at 0.7, 1.0 and 1.7 V (core_ac.sp)",
@@ -77,7 +96,7 @@ def behavioural(deck, card, folder, corner):
     """Log of a model deck with the fitted model card and the corner's supplies and temperature."""
     title, _, body = spice.inline(deck).partition("\n")
     settings = f".temp {corner['temp']}\n.param vdd={corner['vdd']} dvdd={corner['dvdd']}\n"
-    return spice.run(f"{title}\n{settings}{card}\n{body}", folder, Path(deck).stem, osdi=[OSDI])
+    return spice.run(f"{title}\n{settings}{card}\n{body}", folder, Path(deck).stem, osdi=[OSDI], kit=False)
 
 
 def dc_errors(log):
@@ -150,21 +169,28 @@ def fit(folder, log_ac, log_mux):
 
 
 def refine_settling(parameters, corner, folder):
-    """Slew rate, doublet pole and doublet zero refitted to the transistor's 1.7 V to 0.7 V step.
+    """Slew rate, doublet pole and doublet zero refitted to the transistor's 1.7 V to 0.7 V step and
+    its 1.0 V to 1.05 V step.
 
     The loop fit places the doublet by the phase around the crossing, which left the slow part of the
-    settling up to a fifth longer than on the transistors, so a step sets the two. The falling step is
-    used, so the rising one stays a prediction. The residual holds the whole step from the switch, so
-    the slewing matches, and the tail from the first pass through the target, each point relative to
-    the transistor's distance from the target plus 1 mV, so the tail near the 1 mV band counts as much
-    as the overshoot. A coarse grid comes first, because the error has more than one minimum, then a
-    local fit from its best point.
+    settling up to a fifth longer than on the transistors, so steps set the three. The falling and the
+    small step are used, so the rising one stays a prediction. The residual holds the whole falling
+    step from the switch, so the slewing matches, and the tail from the first pass through the target,
+    each point relative to the transistor's distance from the target plus 1 mV, so the tail near the
+    1 mV band counts as much as the overshoot. The small step, which the pair follows without slewing,
+    counts the same way from the switch on and pins the doublet: on the falling step alone two doublets
+    far apart fitted about equally well (doc/failures.rst, failure 18). A coarse grid comes first,
+    because the error has more than one minimum, then a local fit from its best point.
     """
     time, out = step_record(folder / "step_down_transistor.txt")
     switched = time > STEP_START
     late = time >= time[np.argmax((out <= FIT_TARGET) & switched)]
     instants, target = time[late], out[late]
     weight = 1 / (np.abs(target - FIT_TARGET) + TOLERANCE)
+    small_time, small_out = step_record(folder / "step_small_transistor.txt")
+    small_switched = small_time > STEP_START
+    small_instants, small_target = small_time[small_switched], small_out[small_switched]
+    small_weight = 1 / (np.abs(small_target - small_out[-1]) + TOLERANCE)
     trial = folder / "refine"
 
     def values(x):
@@ -175,7 +201,9 @@ def refine_settling(parameters, corner, folder):
         model_time, model_out = step_record(trial / "step_down_model.txt")
         tail = (np.interp(instants, model_time, model_out) - target) * weight
         whole = (np.interp(time[switched], model_time, model_out) - out[switched]) * WHOLE_WEIGHT
-        return np.concatenate([tail, whole])
+        model_time, model_out = step_record(trial / "step_small_model.txt")
+        small = (np.interp(small_instants, model_time, model_out) - small_target) * small_weight
+        return np.concatenate([tail, whole, small])
 
     slew = parameters["slew_rate"]
     grid = [(math.log(pole), math.log(ratio), math.log(rate)) for pole in np.geomspace(0.3e6, 20e6, 14)
@@ -251,6 +279,50 @@ def scan_error(path):
     return worst * 1e3
 
 
+FIT_DECKS = (DECKS / "core_ac.sp", DECKS / "core_step.sp", ROOT / "benches" / "block" / "mux_ron.sp")
+
+
+def fit_key(corner, folder, header, cells):
+    """Hash of what a fit reads, with the run's own folder taken out of the assembled decks."""
+    digest = hashlib.sha256()
+    digest.update(json.dumps(corner, sort_keys=True).encode())
+    lines = Path(cells).read_text().split("\n")
+    digest.update("\n".join(line for line in lines if not line.startswith("* The cells of bench")).encode())
+    digest.update(Path(os.environ["SIGNOFF_HEADER"]).read_text().encode())
+    for deck in FIT_DECKS:
+        digest.update(device_bench.assemble(deck, header, cells).replace(str(folder), "FOLDER").encode())
+    for path in (SOURCE, *(ROOT / "tools" / name for name in TOOLS)):
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def shared_fit(corner, folder, header, cells):
+    """Model parameters at this corner: fitted here, or copied with their records from the same fit made
+    by the other model bench, under a lock so that the two never fit at once."""
+    key = fit_key(corner, folder, header, cells)
+    FITS.mkdir(parents=True, exist_ok=True)
+    kept = FITS / key
+    with open(FITS / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "parameters.json").is_file():
+            for name in RECORDS_KEPT:
+                shutil.copy2(kept / name, folder / name)
+            parameters = json.loads((kept / "parameters.json").read_text())
+            (folder / "fit_source.txt").write_text(f"copied from {kept}, the fit that another bench made of the same inputs\n")
+            return parameters
+        log_ac = transistors(FIT_DECKS[0], header, cells, folder)
+        transistors(FIT_DECKS[1], header, cells, folder)
+        log_mux = transistors(FIT_DECKS[2], header, cells, folder)
+        parameters = refine_settling(fit(folder, log_ac, log_mux), corner, folder)
+        shutil.rmtree(kept, ignore_errors=True)
+        kept.mkdir()
+        for name in RECORDS_KEPT:
+            shutil.copy2(folder / name, kept / name)
+        (kept / "parameters.json").write_text(json.dumps(parameters, indent=1))
+        (folder / "fit_source.txt").write_text(f"fitted here and kept in {kept}\n")
+        return parameters
+
+
 def corner_from_environment():
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
                                  "SIGNOFF_DVDD", "SIGNOFF_TEMP") if not os.environ.get(name)]
@@ -277,10 +349,7 @@ def main(argv=None):
         if not fingers:
             raise BenchError("no transistor of akeno_amp has its gate on inp or inn")
 
-        log_ac = transistors(DECKS / "core_ac.sp", header, cells, folder)
-        transistors(DECKS / "core_step.sp", header, cells, folder)
-        log_mux = transistors(ROOT / "benches" / "block" / "mux_ron.sp", header, cells, folder)
-        parameters = refine_settling(fit(folder, log_ac, log_mux), corner, folder)
+        parameters = shared_fit(corner, folder, header, cells)
         model_card = card(parameters, corner["vdd"])
         (folder / "model_card.spice").write_text(model_card + "\n")
 

@@ -37,17 +37,19 @@ def header(corner, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(extra=()):
-    osdi = sorted((MODELS / "osdi").glob("*.osdi")) + [Path(path).resolve() for path in extra]
+def spiceinit(extra=(), kit=True):
+    """ngspice's start file: the kit's compiled models unless kit is False, then those in extra."""
+    osdi = (sorted((MODELS / "osdi").glob("*.osdi")) if kit else []) + [Path(path).resolve() for path in extra]
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="run", timeout=1800, osdi=()):
-    """Run one deck in batch mode in its own folder and return the log text."""
+def run(deck, folder, name="run", timeout=1800, osdi=(), kit=True):
+    """Run one deck in batch mode in its own folder and return the log text; kit=False leaves the
+    kit's compiled models out, for decks of the behavioural model alone."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    (folder / ".spiceinit").write_text(spiceinit(osdi, kit))
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
