@@ -140,7 +140,7 @@ The plan was reviewed before the design, by reading it against the specification
    * - 26
      - The model's settling rows judge a fit residual, because the doublet was fitted to the same 0.7 V to 1.7 V switch on which the settling agreement is measured.
      - high
-     - The model bench fits the slew rate, the doublet pole and the doublet zero to the 1.7 V to 0.7 V switch and judges the settling agreement on the 0.7 V to 1.7 V switch, which no fit uses (failure 15). doc/model_records.rst names the record that sets each parameter.
+     - The model bench fits the slew rate, the doublet pole and the doublet zero to the 1.7 V to 0.7 V switch and to a small switch from 1.0 V to 1.05 V, and judges the settling agreement on the 0.7 V to 1.7 V switch, which no fit uses (failures 15 and 18). doc/model_records.rst names the record that sets each parameter.
      - model bench rows model_settle_agreement and model_settle_own at every corner
    * - 27
      - The model puts the buffer's input capacitance on every pad, since cpad was the pad's total less the mux's cin measured without the amplifier.

@@ -16,7 +16,7 @@ Akeno is the analog input path of a precision sensor ADC, built as a hard macro 
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26: `.ci/run` on a clean clone of commit b58deba with an empty HOME and a copy of shared/ beside it (signoff 1.6c). It printed SIGNOFF PASS for all six configurations (signoff/akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml, akeno_ls.toml and akeno.toml), and took 27 minutes of wall time on 8 cores and 92.6 CPU-minutes. The CI run of f516859 before it gave the same figure for every row that both ran. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. doc/datasheet.rst holds every row of the same run, generated from its values, with the noise budget by device at every corner and the plots.
+The figures below come from the CI run of 2026-12-26: `.ci/run` on a clean clone of commit 5cf0bca with an empty HOME and a copy of shared/ beside it (signoff 1.6c). It printed SIGNOFF PASS for all six configurations (signoff/akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml, akeno_ls.toml and akeno.toml), and took 26 minutes of wall time on 8 cores and 87.7 CPU-minutes. The datasheet tables that the CI run of b58deba wrote differ from this run's only in the two model settling rows (model_settle_own 570.9 ns and model_settle_agreement 5.07 % then), which moved with the model's fit (doc/failures.rst, failure 18). Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. doc/datasheet.rst holds every row of the same run, generated from its values, with the noise budget by device at every corner and the plots.
 
 All five analog leaves are drawn, so signoff/akeno.toml simulates their extractions (capacitance only), and only the kit's standard cells and the estimated wiring between the blocks (VIN, the feedback wire, VBP, the switch and power-down lines) stay schematic. That view is called "five leaves extracted" below. The configurations of kind analog judge one row on each drawn block alone, with the rest of its bench as schematic. The model rows come from the Verilog-A model, fitted at each corner to the core with the five leaves extracted.
 
@@ -80,46 +80,48 @@ The project's own rows, same run. The first three judge a drawn block alone in i
 | phase_margin_ss_cold_bcs (ss, -40 C, 3.0 V, bcs) | at least 55 deg | 58.2 deg | own corner | five leaves extracted | met |
 | model_extracted, pair fingers in the fitted netlist | at least 90 | 96 | all | model bench | met |
 | model_noise_own, model at 10 kHz | at most 25 nV/rtHz | 13.6 nV/rtHz | ss_hot | model | met |
-| model_settle_own, model switch into 1 mV | at most 1000 ns | 571 ns | ss_hot | model | met |
+| model_settle_own, model switch into 1 mV | at most 1000 ns | 565 ns | ss_hot | model | met |
 | model_psrr_10k_agreement, _1m_agreement | within 2 dB | 0.17, -0.95 dB | ss_cold, ss_hot | model | met |
-| model_settle_agreement, rising switch, fitted on the falling one | within 15 % | 5.1 % | ss_hot | model | met |
+| model_settle_agreement, rising switch, fitted on the falling one and a small one | within 15 % | 3.9 % | ss_hot | model | met |
 
 One row misses: the stretch row psrr_avss_1m prints 17.1 dB against 20 dB at ss_hot (17.1 to 20.9 dB over the corners, met at tt and ss_cold). It gates nothing and stands in signoff/pending. With a 10 kohm source the rejection from AVDD keeps 45 dB at 10 kHz up to 32.5 kohm (ss_hot). Wake and power-down run with the controller as its co-simulated gate netlist; only the switch runs with the controller on transistors (tt), and the macro's own row, which is to run wake on the controller's transistors, is not built yet (signoff/pending).
 
 Areas of the drawn blocks (reported, not binding), from the same run: akeno_amp 28,357 um2 (204 by 139 um), akeno_bias 2,885 um2 (81 by 36 um), akeno_mux 2,625 um2 (35 by 75 um), akeno_clamp 1,675 um2 (28 by 60 um) and akeno_ls 854 um2 (63 by 14 um). doc/plots holds a picture of each. The layout scripts printed centroid offsets of 0.000 um for M1/M2, M3/M4 and xmb1/xmb2. The project's own rule script (layout/rules.py) found no LU.b or wide-metal spacing violation on any of the five GDS.
 
-Five planted faults were caught in the same run: bias_reference_wide (the bias reference ten times as wide, rebuilt into the bias GDS) by the noise row, the same patch as bias_reference_wide_model by the refitted model's own noise row, miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier, pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench. The crossings of the specification's ranges are tabled in doc/crossings.rst, run on the five extracted leaves of the CI run of f516859 (the leaves are the same in b58deba), which found the two thin mirror shares that are now rows, and `make model-records` runs the model's long records into doc/model_records.rst.
+Five planted faults were caught in the same run: bias_reference_wide (the bias reference ten times as wide, rebuilt into the bias GDS) by the noise row, the same patch as bias_reference_wide_model by the refitted model's own noise row, miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier, pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench. The crossings of the specification's ranges are tabled in doc/crossings.rst, run on the five extracted leaves of the CI run of f516859 (the leaves are the same in 5cf0bca), which found the two thin mirror shares that are now rows, and `make model-records` runs the model's long records into doc/model_records.rst.
 
 signoff/pending lists two suspected faults of the tools, each with the project's own check that stands in, the stretch miss above, one crossing case (M1's headroom at sf, 85 C with wcs passives, 0.247 V against the 0.25 V of the locked corners, with M1 still saturated), and the macro, its views, the controller's compact flow and the two modes, which are not built yet.
 
 ### CPU time by bench
 
-From the same run. ngspice reports no CPU time, so the table starts from the wall time of every run, taken from the file times of its log (from the command line written at its start to the log's last line). Those add up to 106.3 minutes, more than the 92.6 CPU-minutes that .ci/run printed, because the runs outnumbered the 8 cores. The build, the tests, the rule script and DRC, LVS and extraction of the five blocks were measured apart with /usr/bin/time on a clean clone of f516859 (0.7 and 1.3 CPU-minutes), and about 0.7 more is the datasheet and the sign-off's own work; that 2.7 is the last line. The benches' wall times are scaled by one factor (0.848) so that the rows add up to the printed total. Each row is therefore an estimate, and its share of the whole is the measured one. The runs are single-threaded except the flow, which uses two threads.
+From the same run. ngspice reports no CPU time, so the table starts from the wall time of every run, taken from the file times of its folder (from the netlist written at its start to its last file). Those add up to 78.4 minutes for the benches and faults. The build, the tests, the rule script and DRC, LVS and extraction of the five blocks were measured apart with /usr/bin/time on a clean clone of f516859 (0.7 and 1.3 CPU-minutes; none of them has changed since), and about 0.7 more is the datasheet and the sign-off's own work; that 2.7 is the last line. The benches' wall times are scaled by one factor (1.085) so that the rows add up to the printed total; the factor is above 1 because the flow runs two threads and the sign-off's own steps run beside the benches. Each row is therefore an estimate, and its share of the whole is the measured one. model_scan waits about a minute at each corner for the model bench's fit, which it then copies (tools/model_bench.py), and only the time after the copy counts; the waiting takes no CPU. Rounded, the rows add up to 87.6.
 
 | Bench | Runs | Wall-minutes | CPU-minutes, scaled |
 |---|---|---|---|
-| powerup (clock held, 1 ns steps, controller on transistors) | 4 | 20.5 | 17.4 |
-| switch_gates (controller on transistors, 0.1 ns steps, tt) | 1 | 17.1 | 14.5 |
-| model_scan (fit, then the 200 us scan on the model) | 4 | 9.2 | 7.8 |
-| model (fit and agreement) | 4 | 8.3 | 7.0 |
-| faults (five; the model fault refits the model at four corners) | 5 faults | 7.2 | 6.1 |
-| scan | 4 | 6.9 | 5.9 |
-| powerup_clocked (1 ns steps, tt) | 1 | 6.4 | 5.4 |
-| ls_mismatch | 12 samples | 4.1 | 3.4 |
-| switch_10k | 4 | 3.6 | 3.0 |
-| noise_crossings, stability_crossings, op_crossings, ls_crossings | 8 cases | 2.9 | 2.4 |
-| switch | 4 | 2.3 | 1.9 |
-| wake_select | 4 | 2.2 | 1.9 |
-| psrr | 4 | 2.0 | 1.7 |
-| offset | 34 | 2.0 | 1.7 |
-| ctrl_flow (OpenROAD flow) | 1 | 1.6 | 1.3 |
-| wake | 4 | 1.5 | 1.3 |
-| noise | 4 | 1.4 | 1.2 |
-| ls_delay | 4 | 1.1 | 0.9 |
-| overload, powerdown, stability, op, supply, ctrl_sim | 18 | 3.9 | 3.3 |
-| rows of the five drawn blocks' own configurations | 17 | 2.1 | 1.8 |
+| switch_gates (controller on transistors, 0.1 ns steps, tt) | 1 | 15.2 | 16.5 |
+| powerup (clock held, 1 ns steps, KLU, controller on transistors) | 4 | 10.1 | 10.9 |
+| model (transistor records, fit and agreement) | 4 | 10.1 | 10.9 |
+| scan | 4 | 6.5 | 7.0 |
+| faults (five; the model fault refits the model at four corners) | 5 faults | 6.3 | 6.8 |
+| powerup_clocked (1 ns steps, KLU, tt) | 1 | 3.9 | 4.2 |
+| ls_mismatch | 12 samples | 2.9 | 3.2 |
+| switch_10k | 4 | 2.7 | 2.9 |
+| switch | 4 | 2.6 | 2.9 |
+| offset | 34 | 2.4 | 2.6 |
+| noise_crossings, stability_crossings, op_crossings, ls_crossings | 8 cases | 2.1 | 2.3 |
+| wake_select | 4 | 2.0 | 2.1 |
+| wake | 4 | 1.9 | 2.1 |
+| psrr | 4 | 1.9 | 2.0 |
+| noise | 4 | 1.3 | 1.4 |
+| ls_delay | 4 | 1.0 | 1.1 |
+| ctrl_flow (OpenROAD flow) | 1 | 0.9 | 1.0 |
+| overload, powerdown, stability, op, supply, ctrl_sim | 18 | 4.0 | 4.4 |
+| rows of the five drawn blocks' own configurations | 17 | 0.4 | 0.5 |
+| model_scan (the model bench's fit, copied, then the 200 us scan on the model) | 4 | 0.1 | 0.1 |
 | build, tests, rule script, DRC, LVS, extraction, datasheet, sign-off | | | 2.7 |
-| total, as printed by .ci/run | | 106.3 | 92.6 |
+| total, as printed by .ci/run | | 78.4 | 87.7 |
+
+The CI run of d3748f2 before it printed 103.3 CPU-minutes, over the 100 allowed: its power-up runs had lost KLU at each reset and took 18.4 minutes, and model_scan fitted the model a second time (7.7 minutes). doc/failures.rst, failure 18, has both.
 
 ## Ports
 
