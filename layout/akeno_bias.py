@@ -99,7 +99,7 @@ def alternate(ng, first, second):
     return [first if strip % 2 == 0 else second for strip in range(ng + 1)]
 
 
-# nmos row: dummy, xmb1 and xmb2 as A B B A on shared diffusion, dummy, then xms1
+# nmos row: xmb1 and xmb2 as A B B A with a dummy finger at each end of the same diffusion, then xms1
 # The A and B fingers meet only on source strips, so the a-b-b-a order needs an even ng.
 width_a, length_a, count_a = fingers("xmb1")
 width_b, length_b, count_b = fingers("xmb2")
@@ -117,11 +117,11 @@ for strip in range(len(order) + 1):
     else:
         sys.exit(f"strip {strip} of the mirror row would join the drains of xmb1 and xmb2")
 
+# The end strips are xmb1's drains, so the dummies take IBIAS on gate, source and drain and draw nothing.
+if mirror_strips[0] != "IBIAS" or mirror_strips[-1] != "IBIAS":
+    sys.exit("the mirror row must end on xmb1's drains for its dummies to be shorted on IBIAS")
 width_s1, length_s1, count_s1 = fingers("xms1")
-dummy = (1, width_a, length_a, "AVSS", ["AVSS", "AVSS"])
-nmos = [dummy,
-        (len(order), width_a, length_a, "IBIAS", mirror_strips),
-        dummy,
+nmos = [(len(order) + 2, width_a, length_a, "IBIAS", ["IBIAS"] + mirror_strips + ["IBIAS"]),
         (count_s1, width_s1, length_s1, "PD", alternate(count_s1, "IBIAS", "AVSS"))]
 
 # lanes between the rows, nmos gate edge at 0 and pmos gate edge above them
@@ -132,7 +132,7 @@ tie = -(tallest_n + 1.5)
 spans, centres, (nmos_x0, nmos_x1) = row(0.0, 0.0, 1, "nmosHV", nmos, lanes, "AVSS", tie)
 place("ptap1", nmos_x0, tie - 0.5, w=f"{nmos_x1 - nmos_x0:.4g}u", l="1u")
 
-# matched pair centroids, finger centres weighted by finger width
+# matched pair centroids, finger centres weighted by finger width, dummies left out
 mirror = centres[1:1 + len(order)]
 
 
