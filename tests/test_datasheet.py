@@ -188,12 +188,16 @@ def test_view_mapping(tmp_path):
     assert datasheet.view(tmp_path, "ctrl_sim", {"configured"}, own) == "RTL"
     assert datasheet.view(tmp_path, "ctrl_flow", {"configured"}, own) == "flow"
     assert datasheet.view(tmp_path, "model", {"configured"}, own) == "model"
+    scan = datasheet.Row("model_scan", "akeno", True, figure="model.worst_err_mv")
+    assert datasheet.view(tmp_path, scan.bench, {"configured"}, own) == "model"
 
     # the sign-off's layout column with no extraction in the runs, a bench without runs, runs that disagree
     with pytest.raises(datasheet.DatasheetError):
         datasheet.view(tmp_path, "none", {"layout"}, own)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.view(tmp_path, "absent", {"schematic"}, own)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.view(tmp_path, "model_scan", {"configured"}, own)
     (tmp_path / "spec" / "both" / "ss_hot" / "cells.spice").write_text(amp)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.view(tmp_path, "both", {"schematic"}, own)
@@ -201,7 +205,7 @@ def test_view_mapping(tmp_path):
 
 def test_pending_reasons_are_shortened():
     assert datasheet.shorten("unmet: best 0.221 V at ss_hot (op bench); a wider M3 slowed the step") == "unmet"
-    assert datasheet.shorten("the model is not built yet (stretch row model_scan); later") == "the model is not built yet"
+    assert datasheet.shorten("the model is not built yet (stretch row model_scan, figure model.worst_err_mv); later") == "the model is not built yet"
     row = datasheet.Row("m1_headroom", "akeno", False)
     assert datasheet.pending_reason([("akeno:spec:m1_*", "unmet: x")], row) == "unmet: x"
     assert datasheet.pending_reason([("akeno_amp:spec:m1_headroom", "unmet: x"), ("akeno:lvs", "y")], row) is None

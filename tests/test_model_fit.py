@@ -173,30 +173,15 @@ def test_pad_capacitance_needs_its_vectors(tmp_path):
         model_bench.pad_capacitance(tmp_path / "pad.txt", "pad1", "src1")
 
 
-def fit_folder(base, name, cells_text):
-    """A run folder as sign-off writes it: header, and cells headed by the bench's name."""
-    folder = base / name
-    folder.mkdir()
-    (folder / "header.spice").write_text("* tt\n.temp 27\n")
-    (folder / "cells.spice").write_text(f"* The cells of bench {name}\n{cells_text}")
-    return folder
+# command line
+
+def test_bench_needs_the_sign_off_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DVDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main([]) == 1
+    assert "run it as a sign-off command bench" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("same", [True, False])
-def test_fit_key_follows_the_netlist_not_the_folder(tmp_path, monkeypatch, same):
-    corner = {"vdd": 3.3, "dvdd": 1.2, "temp": 27.0}
-    cells = ".subckt akeno_amp a b\nr1 a b 1k\n.ends akeno_amp\n"
-    keys = []
-    for name, text in (("model", cells), ("model_scan", cells if same else cells.replace("1k", "10k"))):
-        folder = fit_folder(tmp_path, name, text)
-        monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-        keys.append(model_bench.fit_key(corner, folder, f".include {folder / 'header.spice'}\n", str(folder / "cells.spice")))
-    assert (keys[0] == keys[1]) == same
-
-
-def test_fit_key_follows_the_corner(tmp_path, monkeypatch):
-    folder = fit_folder(tmp_path, "model", ".subckt akeno_amp a b\nr1 a b 1k\n.ends akeno_amp\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    header, cells = f".include {folder / 'header.spice'}\n", str(folder / "cells.spice")
-    hot = model_bench.fit_key({"vdd": 3.3, "dvdd": 1.2, "temp": 85.0}, folder, header, cells)
-    assert hot != model_bench.fit_key({"vdd": 3.3, "dvdd": 1.2, "temp": 27.0}, folder, header, cells)
+def test_scan_is_part_of_the_one_bench():
+    with pytest.raises(SystemExit):
+        model_bench.main(["--scan"])

@@ -24,7 +24,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED = re.compile(r"(?m)^\* (\S+), extracted by ")
 
 # benches that simulate no transistor view of their own
-OWN_VIEWS = {"ctrl_sim": "RTL", "ctrl_flow": "flow", "model": "model", "model_scan": "model"}
+OWN_VIEWS = {"ctrl_sim": "RTL", "ctrl_flow": "flow", "model": "model"}
 
 # the noise bench's pair and mirror come from its post line; the rest is split here by nets
 # (cell, rules, label); a rule "g:A+n:B" must hold in every piece

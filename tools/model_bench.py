@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Fit the Verilog-A model (model/akeno.va) to the transistors of the run's netlist at one corner,
-run it through the same benches, and print how closely it follows them.
+run it through the same benches and a long scan, and print how closely it follows them.
 
 The transistor decks take every block from $SIGNOFF_NETLIST: the schematic copies that
 akeno_core.spice includes are dropped, and a run in which ngspice reports a subcircuit defined
@@ -8,22 +8,12 @@ twice fails. pair_fingers counts the pair's finger devices there, which tells an
 schematic. Noise is fitted below 300 Hz and above 50 kHz, and supply gain away from 10 kHz and
 1 MHz, so the figures at those frequencies are predictions of the model, not fitted points. The slew
 rate and the doublet come from the 1.7 V to 0.7 V switch, so the settling of the 0.7 V to 1.7 V switch,
-on which the model is judged, is a prediction too.
-
-The model and model_scan benches fit the same model to the same transistors at each corner. The fit
-is kept under build/model/fits, named by a hash of everything it reads (the run's netlist and corner
-header, the decks as assembled, the model's source and these tools), so whichever of the two comes
-second at a corner copies the first one's transistor records and parameters instead of simulating
-them again, and fit_source.txt in its folder says which it did. A changed netlist, such as a planted
-fault's, gives another hash and a fit of its own.
+on which the model is judged, is a prediction too. The four-channel scan of 200 us (worst_err_mv)
+runs on the same fit, in the same run folder.
 """
 import argparse
-import fcntl
-import hashlib
-import json
 import math
 import os
-import shutil
 import re
 import sys
 from pathlib import Path
@@ -43,13 +33,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "akeno.osdi"
 SOURCE = ROOT / "model" / "akeno.va"
-FITS = ROOT / "build" / "model" / "fits"
-TOOLS = ("model_bench.py", "model_fit.py", "settle.py", "noise_split.py", "spice.py", "device_bench.py", "netlist.py")
-# the transistor records, logs and trial runs of a fit, which the agreement figures read again
-RECORDS_KEPT = ("noise_transistor.raw", "supply_transistor.txt", "closed_transistor.txt", "open_transistor.txt",
-                "loop_transistor.txt", "step_transistor.txt", "step_down_transistor.txt", "step_small_transistor.txt",
-                "core_ac.log",
-                "core_step.log", "mux_ron.log")
+FIT_DECKS = (DECKS / "core_ac.sp", DECKS / "core_step.sp", ROOT / "benches" / "block" / "mux_ron.sp")
 
 NOISE_BANDS = [(50, 300), (50e3, 300e3)]
 SUPPLY_BANDS = [(10, 3e3), (30e3, 300e3), (3e6, 10e6)]
@@ -279,48 +263,12 @@ def scan_error(path):
     return worst * 1e3
 
 
-FIT_DECKS = (DECKS / "core_ac.sp", DECKS / "core_step.sp", ROOT / "benches" / "block" / "mux_ron.sp")
-
-
-def fit_key(corner, folder, header, cells):
-    """Hash of what a fit reads, with the run's own folder taken out of the assembled decks."""
-    digest = hashlib.sha256()
-    digest.update(json.dumps(corner, sort_keys=True).encode())
-    lines = Path(cells).read_text().split("\n")
-    digest.update("\n".join(line for line in lines if not line.startswith("* The cells of bench")).encode())
-    digest.update(Path(os.environ["SIGNOFF_HEADER"]).read_text().encode())
-    for deck in FIT_DECKS:
-        digest.update(device_bench.assemble(deck, header, cells).replace(str(folder), "FOLDER").encode())
-    for path in (SOURCE, *(ROOT / "tools" / name for name in TOOLS)):
-        digest.update(path.read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def shared_fit(corner, folder, header, cells):
-    """Model parameters at this corner: fitted here, or copied with their records from the same fit made
-    by the other model bench, under a lock so that the two never fit at once."""
-    key = fit_key(corner, folder, header, cells)
-    FITS.mkdir(parents=True, exist_ok=True)
-    kept = FITS / key
-    with open(FITS / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (kept / "parameters.json").is_file():
-            for name in RECORDS_KEPT:
-                shutil.copy2(kept / name, folder / name)
-            parameters = json.loads((kept / "parameters.json").read_text())
-            (folder / "fit_source.txt").write_text(f"copied from {kept}, the fit that another bench made of the same inputs\n")
-            return parameters
-        log_ac = transistors(FIT_DECKS[0], header, cells, folder)
-        transistors(FIT_DECKS[1], header, cells, folder)
-        log_mux = transistors(FIT_DECKS[2], header, cells, folder)
-        parameters = refine_settling(fit(folder, log_ac, log_mux), corner, folder)
-        shutil.rmtree(kept, ignore_errors=True)
-        kept.mkdir()
-        for name in RECORDS_KEPT:
-            shutil.copy2(folder / name, kept / name)
-        (kept / "parameters.json").write_text(json.dumps(parameters, indent=1))
-        (folder / "fit_source.txt").write_text(f"fitted here and kept in {kept}\n")
-        return parameters
+def fitted(corner, folder, header, cells):
+    """Model parameters fitted to the transistor records that this run simulates in folder."""
+    log_ac = transistors(FIT_DECKS[0], header, cells, folder)
+    transistors(FIT_DECKS[1], header, cells, folder)
+    log_mux = transistors(FIT_DECKS[2], header, cells, folder)
+    return refine_settling(fit(folder, log_ac, log_mux), corner, folder)
 
 
 def corner_from_environment():
@@ -334,8 +282,7 @@ def corner_from_environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--scan", action="store_true", help="run the long four-channel scan on the fitted model")
-    arguments = parser.parse_args(argv)
+    parser.parse_args(argv)
     try:
         corner = corner_from_environment()
         if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
@@ -349,18 +296,17 @@ def main(argv=None):
         if not fingers:
             raise BenchError("no transistor of akeno_amp has its gate on inp or inn")
 
-        parameters = shared_fit(corner, folder, header, cells)
+        parameters = fitted(corner, folder, header, cells)
         model_card = card(parameters, corner["vdd"])
         (folder / "model_card.spice").write_text(model_card + "\n")
 
         printed = {"pair_fingers": len(fingers)}
-        if arguments.scan:
-            behavioural(DECKS / "model_scan.sp", model_card, folder, corner)
-            printed["worst_err_mv"] = scan_error(folder / "scan_model.txt")
-        else:
-            behavioural(DECKS / "model_ac.sp", model_card, folder, corner)
-            behavioural(DECKS / "model_step.sp", model_card, folder, corner)
-            printed.update(compare(folder, parameters))
+        behavioural(DECKS / "model_ac.sp", model_card, folder, corner)
+        behavioural(DECKS / "model_step.sp", model_card, folder, corner)
+        printed.update(compare(folder, parameters))
+
+        behavioural(DECKS / "model_scan.sp", model_card, folder, corner)
+        printed["worst_err_mv"] = scan_error(folder / "scan_model.txt")
     except (OSError, BenchError, model_fit.FitError, netlist.NetlistError, noise_split.NoiseSplitError,
             settle.SettleError, spice.SpiceError) as problem:
         print(f"model_bench: {problem}", file=sys.stderr)
