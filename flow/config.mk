@@ -20,10 +20,14 @@ export FAST_LIB_FILES = $(AKENO_LIBS)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-# the platform's power ring needs a core of at least 100 um, 20 um inside the die
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+# the core is 110 sites by 12 rows, with room for the pins around it
+export DIE_AREA = 0 0 62.4 52.92
+export CORE_AREA = 4.8 3.78 57.6 49.14
 export MAKE_TRACKS = $(AKENO_FLOW)/tracks.tcl
+export IO_CONSTRAINTS = $(AKENO_FLOW)/pins.tcl
+
+# rails and Metal5 straps without a ring, reached from the macro's TopMetal1
+export PDN_TCL = $(AKENO_FLOW)/pdn.tcl
 
 # clock tree
 # the Liberty fanout limit of 8 binds the clock tree too
@@ -35,6 +39,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(AKENO_FLOW)/post_cts.tcl
 
 # routing
+# Metal5 carries the straps alone
+export MAX_ROUTING_LAYER = Metal4
 export FASTROUTE_TCL = $(AKENO_FLOW)/fastroute.tcl
 # fill goes in after detailed routing, where the inner Metal1 of a decap cell can meet a route,
 # so only the fill cells that carry nothing but the rails are used

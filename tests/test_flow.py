@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +13,9 @@ CASES = ROOT / "tests" / "cases"
 SPEC = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
 flow = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(flow)
+LABELS_SPEC = importlib.util.spec_from_file_location("pin_labels", ROOT / "flow" / "pin_labels.py")
+labels = importlib.util.module_from_spec(LABELS_SPEC)
+LABELS_SPEC.loader.exec_module(labels)
 
 CHECKS = (CASES / "flow_checks.log").read_text()
 ROUTE = (CASES / "flow_route.log").read_text()
@@ -124,3 +128,107 @@ def test_missing_flow_fails_without_figures(tmp_path):
     assert done.returncode != 0
     assert "Makefile" in done.stderr
     assert not re.search(r"=\s*[-+]?\d", done.stdout)
+
+
+# floorplan
+
+def config_values():
+    values = {}
+    for line in (ROOT / "flow" / "config.mk").read_text().splitlines():
+        match = re.fullmatch(r"export (\w+) = (.*)", line.strip())
+        if match:
+            values[match[1]] = match[2]
+    return values
+
+
+def test_core_is_whole_rows_and_sites_inside_the_die():
+    values = config_values()
+    die = [float(value) for value in values["DIE_AREA"].split()]
+    core = [float(value) for value in values["CORE_AREA"].split()]
+    assert die[0] == die[1] == 0
+    assert die[0] < core[0] < core[2] < die[2] and die[1] < core[1] < core[3] < die[3]
+    for value in (core[0], core[2]):
+        assert round(value / 0.48, 6).is_integer()
+    for value in (core[1], core[3]):
+        assert round(value / 3.78, 6).is_integer()
+
+
+def test_metal5_is_left_to_the_straps():
+    values = config_values()
+    assert values["MAX_ROUTING_LAYER"] == "Metal4"
+    assert values["PDN_TCL"].endswith("/pdn.tcl") and values["IO_CONSTRAINTS"].endswith("/pins.tcl")
+
+
+# pin labels of the routed GDS
+
+PINS = [("CLK", 10, (5180, 52200, 5380, 52920)), ("SEL[0]", 10, (36380, 52200, 36580, 52920)),
+        ("S[3]", 30, (0, 15860, 720, 16060)), ("VDD", 67, (8600, 3560, 10600, 49360)),
+        ("VDD", 67, (37400, 3560, 39400, 49360)), ("VSS", 67, (23000, 3560, 25000, 49360))]
+SMALL_PORTS = ["CLK", "SEL0", "S3", "VDD", "VSS"]
+
+
+def flow_layout(pins=PINS):
+    """Pins as the flow writes them: named boxes on datatype 2, one text on datatype 25 for each net."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("akeno_ctrl")
+    named = set()
+    for name, layer, box in pins:
+        shape = top.shapes(layout.layer(layer, 2)).insert(db.Box(*box))
+        shape.set_property(1, name)
+        top.shapes(layout.layer(layer, 0)).insert(db.Box(*box))
+        if name not in named:
+            named.add(name)
+            top.shapes(layout.layer(layer, 25)).insert(db.Text(name, db.Trans(db.Box(*box).center())))
+    return layout
+
+
+def texts(layout):
+    top = layout.top_cell()
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.append((shape.text_string, info.layer, info.datatype, shape.text_pos.x, shape.text_pos.y))
+    return sorted(found)
+
+
+def test_every_pin_shape_gets_its_port_label():
+    layout = flow_layout()
+    labels.relabel(layout, SMALL_PORTS)
+    assert texts(layout) == [("CLK", 10, 25, 5280, 52560), ("S3", 30, 25, 360, 15960),
+                             ("SEL0", 10, 25, 36480, 52560), ("VDD", 67, 25, 9600, 26460),
+                             ("VDD", 67, 25, 38400, 26460), ("VSS", 67, 25, 24000, 26460)]
+    top = layout.top_cell()
+    names = sorted(shape.property(1) for shape in top.shapes(layout.layer(10, 2)).each())
+    assert names == ["CLK", "SEL0"]
+
+
+@pytest.mark.parametrize("name, port", [("S[0]", "S0"), ("SEL[1]", "SEL1"), ("RST_N", "RST_N"), ("PDB", "PDB")])
+def test_port_names(name, port):
+    assert labels.port_name(name) == port
+
+
+def test_missing_port_fails():
+    with pytest.raises(labels.LabelError, match="no pin shape for RDY"):
+        labels.relabel(flow_layout(), SMALL_PORTS + ["RDY"])
+
+
+def test_pin_that_is_no_port_fails():
+    with pytest.raises(labels.LabelError, match="not ports"):
+        labels.relabel(flow_layout(PINS + [("TEST", 30, (0, 100, 720, 300))]), SMALL_PORTS)
+
+
+def test_unnamed_pin_shape_fails():
+    layout = flow_layout()
+    layout.top_cell().shapes(layout.layer(30, 2)).insert(db.Box(0, 100, 720, 300))
+    with pytest.raises(labels.LabelError, match="no name"):
+        labels.relabel(layout, SMALL_PORTS)
+
+
+def test_two_top_cells_fail():
+    layout = flow_layout()
+    layout.create_cell("stray")
+    with pytest.raises(labels.LabelError, match="one top cell"):
+        labels.relabel(layout, SMALL_PORTS)
