@@ -25,10 +25,25 @@ xmux in0 in1 in2 in3 s0_a s1_a s2_a s3_a sb0_a sb1_a sb2_a sb3_a vin AVDD AVSS a
 xbias IBIAS vbp pd_a pdb_a AVDD AVSS akeno_bias
 xamp vin FB OUT vbp pd_a AVDD AVSS akeno_amp
 
-* estimated wire loads
-xw1 vin AVSS cparasitic c=80f
-xw2 FB AVSS cparasitic c=30f
-xw3 vbp AVSS cparasitic c=40f
+* top-level wiring from the macro's extraction, less what the leaves' own extractions hold
+* (make wire-loads on the layout of commit 3ee9480; tests/test_wire_loads.py holds them to the drawn macro)
+xw1 vin AVSS cparasitic c=14.6f
+xw2 FB AVSS cparasitic c=37.3f
+xw3 vbp AVSS cparasitic c=7.5f
+xw4 pd_a AVSS cparasitic c=51.6f
+xw5 pdb_a AVSS cparasitic c=40.0f
+xw6 s0_a AVSS cparasitic c=13.7f
+xw7 s1_a AVSS cparasitic c=13.0f
+xw8 s2_a AVSS cparasitic c=12.7f
+xw9 s3_a AVSS cparasitic c=14.0f
+xw10 sb0_a AVSS cparasitic c=14.2f
+xw11 sb1_a AVSS cparasitic c=13.2f
+xw12 sb2_a AVSS cparasitic c=13.6f
+xw13 sb3_a AVSS cparasitic c=12.9f
+xw14 in0 AVSS cparasitic c=6.9f
+xw15 in1 AVSS cparasitic c=5.0f
+xw16 in2 AVSS cparasitic c=6.5f
+xw17 in3 AVSS cparasitic c=13.1f
 .ends akeno_core_open
 
 * unity-gain buffer: OUT drives INN
