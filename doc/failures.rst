@@ -95,4 +95,20 @@ XPW was 0.15 by 30 um, under the hv PCell's 0.30 um minimum width, and went to 0
 
 The power-up decks set gear and KLU with an option command in their control section and then call reset before each supply order, and the model's step deck set gear and a 1e-4 relative tolerance the same way before the reset that starts its falling switch. Reset re-reads the deck and drops what the option command set: every power-up run used ngspice's default sparse solver and trapezoidal integration, and the falling switch ran at the default tolerance (the logs of the CI run of d3748f2 say 'Using SPARSE 1.3' after each reset). That run also printed 103.3 CPU-minutes, over the 100 allowed, and power-up took 18.4 minutes of it, 8.1 at ss_cold alone. The options now stand as netlist options, which reset keeps. With gear and KLU the power-up run at ss_cold stopped with 'timestep too small' at the clock tie at 2.24 us, so power-up keeps the trapezoidal integration it has always run with and takes KLU, and ss_cold then took 184 s of CPU against 487 s, with both rows met (signoff sim of the power-up bench at ss_cold, five leaves extracted).
 
-With the falling switch at gear and 1e-4, its record moved by at most 7 mV during slewing and its settling by 0.7 ns at tt, yet the fit of slew rate and doublet moved from a 2.08 MHz pole and 2.99 MHz zero to 5.38 and 7.43 MHz, and the model settled the rising switch 24.5 % short of the transistors at tt (signoff sim of the model bench at four corners; -4.2, 2.5 and 1.2 % at ss_cold, ss_hot and ff_hot). The two doublets fitted the falling step within 2 % of each other's residual, so that step alone does not pin the doublet. The fit now also matches a small switch, from 1.0 V to 1.05 V, which the pair follows without slewing and whose tail is the doublet's, and the rising switch then settled within 2.3, 0.6, 3.9 and 1.2 % of the transistors at tt, ss_cold, ss_hot and ff_hot (same bench and view). The model and model_scan benches now share one fit at each corner (tools/model_bench.py keeps it under build/model/fits, named by a hash of what it reads), and the model's decks run without the kit's compiled models, which they do not use.
+With the falling switch at gear and 1e-4, its record moved by at most 7 mV during slewing and its settling by 0.7 ns at tt, yet the fit of slew rate and doublet moved from a 2.08 MHz pole and 2.99 MHz zero to 5.38 and 7.43 MHz, and the model settled the rising switch 24.5 % short of the transistors at tt (signoff sim of the model bench at four corners; -4.2, 2.5 and 1.2 % at ss_cold, ss_hot and ff_hot). The two doublets fitted the falling step within 2 % of each other's residual, so that step alone does not pin the doublet. The fit now also matches a small switch, from 1.0 V to 1.05 V, which the pair follows without slewing and whose tail is the doublet's, and the rising switch then settled within 2.3, 0.6, 3.9 and 1.2 % of the transistors at tt, ss_cold, ss_hot and ff_hot (same bench and view). The model's decks run without the kit's compiled models, which they do not use. For a time the model and model_scan benches shared one fit at each corner through a cache under build/model/fits, which broke the rule that benches share no results; one model bench a corner now fits, compares and runs the long scan on its own fit (design review, case 39).
+
+19. Two primary clamps that could not carry 10 um of strap metal
+----------------------------------------------------------------
+
+The primary NMOS and PMOS of the clamp had 10 fingers of 20 um, at a strip pitch of 0.98 um. A Metal2 strap over each drain and source strip, with the kit's spacings, could not give 10 um of metal across the drains and across the sources on every cut from PAD to a rail. The devices went to 20 fingers of 10 um at the same total width and length, so each strip is 0.6 um of Metal1 under a 0.7 um Metal2 strap, and the narrowest cut is 11.0 um with 319 vias on each path (layout/akeno_clamp.py, held by tests/test_clamp_layout.py). The first drawing of the double rings failed DRC M1.b in four places, where each source plate stopped 0.03 um short of its inner ring, and the plates now run 0.5 um over the ring's side bars. The leakage moved from 1.17 nA at 1.7 V to 1.19 nA on the schematic at ff_hot, and the larger end is 1.43 nA at 0.7 V on the extracted clamp (signoff run of signoff/akeno_clamp.toml).
+
+20. The power-down shifter's latch shorted to AVDD in the macro
+--------------------------------------------------------------
+
+The power-down copy of the level shifter has its EN tied to AVDD in the macro. The first top level tied it with a via stack on EN's Metal2 line whose landing, 0.8 um tall, reached the QB line 0.2 um below EN, so QB joined AVDD. LVS of the core without the controller found it as one cap_cmim too few, with both plates of the shifter's XC on AVDD (7 against 8 capacitors, 79 against 80 nets). The stack now stands at the end of EN's line beyond QB's, with a 0.4 um landing, joined to the AVDD column on TopMetal1, and the macro matches (signoff run of a scratch configuration of the core, then of signoff/akeno_macro.toml with drc and lvs).
+
+21. Timestep too small at the clock tie in power-up at ss_cold with the routed controller
+------------------------------------------------------------------------------------------
+
+The power-up bench holds the clock low while the supplies ramp. With the controller typed from the routed netlist, whose clock tree hangs two buffers on CLK, the run at ss_cold stopped with 'timestep too small' inside the tie cell that held CLK, 0.68 us into the ramp with the analog supply first and DVDD still at 0 V, and it stopped there again on a second run (signoff sim of the power-up bench at ss_cold, five leaves extracted). Gear integration, a 1 Tohm shunt on every node and a kit buffer with its input low in place of the tie cell each let the run finish with no switch closed and power-down held, in 245 s of CPU. The buffer stands for the converter's own clock driver, as in the other benches, and needs no option that would apply to the whole deck, so the bench now holds the clock with it. Both rows were met at all four corners, in 228 to 243 s of CPU a corner (same bench and view).
+

@@ -256,7 +256,7 @@ def build(no_controller):
     out_y = amp_at(0, -8.6)[1]
     out_riser = amp_at(146.08, 0)[0]
     via(METAL3, METAL4, out_riser, out_y)
-    hwire(METAL4, out_y, out_riser, right)
+    hwire(METAL4, out_y, out_riser, right - WIRE / 2)
     for offset in (-1.5, 1.5):
         hwire(METAL4, out_y + offset, out_riser, right - 1.0)
         via(METAL3, METAL4, spine_x, out_y + offset)
@@ -317,7 +317,7 @@ def build(no_controller):
     via(METAL2, METAL3, vbp_drop, vbp_bus)
 
     # IBIAS: along its track to the right edge
-    hwire(METAL4, track["ibias"], bias_lines["ibias"], right)
+    hwire(METAL4, track["ibias"], bias_lines["ibias"], right - WIRE / 2)
     via(METAL3, METAL4, right - 0.6, track["ibias"])
     label(METAL3, "IBIAS", right - 1.0, track["ibias"] - 0.5, right, track["ibias"] + 0.5)
 
@@ -361,9 +361,15 @@ def supply(clamps, switches, buffer, shifters, reference, logic, right, row_y, t
 
     avss_low = amp_at(0, -11.3)[1]
     avdd_y = amp_at(0, 49.7)[1]
-    span = (logic.y0, logic.y1) if logic is not None else (row_y, top_y)
-    avss_high = span[0] + (span[1] - span[0]) / 3
-    dvdd_y = span[0] + 2 * (span[1] - span[0]) / 3
+    # the upper straps run between the level shifters' capacitors and within the controller's straps
+    order = list(shifters.values())
+    gaps = [(below.local(0, 12.8)[1] + above.local(0, 2.8)[1]) / 2 for below, above in zip(order, order[1:])]
+    gaps.append(order[-1].y1 + 2.5)
+    low, high = (logic.y0 + 5.5, logic.y1 - 5.5) if logic is not None else (row_y, top_y)
+    inside = [y for y in gaps if low <= y <= high]
+    if len(inside) < 2:
+        raise SystemExit("no room for the AVSS and DVDD straps between the level shifters' capacitors")
+    avss_high, dvdd_y = inside[0], inside[-1]
     strap("AVSS", avss_low, 0.0, right)
     strap("AVDD", avdd_y, 0.0, right)
     strap("AVSS", avss_high, 0.0, reference.x0 + 15.0)

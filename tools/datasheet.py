@@ -17,8 +17,8 @@ import netlist  # noqa: E402
 import noise_split  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-FOLDERS = ("build/signoff/akeno", "build/signoff/akeno_amp", "build/signoff/akeno_mux", "build/signoff/akeno_clamp",
-           "build/signoff/akeno_bias", "build/signoff/akeno_ls")
+FOLDERS = ("build/signoff/akeno", "build/signoff/akeno_macro", "build/signoff/akeno_amp", "build/signoff/akeno_mux",
+           "build/signoff/akeno_clamp", "build/signoff/akeno_bias", "build/signoff/akeno_ls")
 OUTPUT = "doc/datasheet_tables.rst"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED = re.compile(r"(?m)^\* (\S+), extracted by ")
