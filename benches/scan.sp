@@ -10,7 +10,8 @@ vsel0 sel0_in 0 pwl(0 0 4250n 0 4251n {dvdd} 6250n {dvdd} 6251n 0 8250n 0 8251n 
 vsel1 sel1_in 0 pwl(0 0 6250n 0 6251n {dvdd})
 
 .control
-option method=gear klu
+* currents converge to 100 pA, four decades under the smallest that the bench reads
+option method=gear klu abstol=1e-10
 save v(out) v(rdy)
 tran 5n 10250n 0 1n
 set wr_singlescale

@@ -5,7 +5,8 @@ Akeno switch from a 0.7 V pad to a 1.7 V pad, 10 kohm sensors
 
 * at the select change VIN's charge is shared with the new pad, which recovers through its source
 .control
-option method=gear klu
+* currents converge to 100 pA, four decades under the smallest that the bench reads
+option method=gear klu abstol=1e-10
 alter rsrc0 = 10k
 alter rsrc1 = 10k
 alter rsrc2 = 10k

@@ -10,7 +10,8 @@ vsel0 sel0_in 0 0
 vsel1 sel1_in 0 {dvdd}
 
 .control
-option method=gear klu
+* currents converge to 100 pA, four decades under the smallest that the bench reads
+option method=gear klu abstol=1e-10
 save v(out) v(rdy)
 tran 5n 2700n 0 1n
 set wr_singlescale

@@ -11,7 +11,8 @@ vsel1 sel1_in 0 pwl(0 0 400n 0 401n {dvdd})
 
 * the co-simulated controller loads once a process, so each case is a deck of its own
 .control
-option method=gear klu
+* currents converge to 100 pA, four decades under the smallest that the bench reads
+option method=gear klu abstol=1e-10
 save v(out) v(rdy)
 tran 5n 2700n 0 1n
 set wr_singlescale
