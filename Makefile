@@ -83,13 +83,23 @@ plots: $(PLOTS)
 doc/plots/%.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
+# The macro's configuration runs beside the whole path's, whose benches take half the cores, and the
+# leaves' configurations follow it. More runs at once cost CPU time here: the switch bench took 44 %
+# more CPU with nine runs on eight cores than alone.
+SIGNOFF_CORES := $(shell n=$$(nproc); echo $$(( n / 2 > 2 ? n / 2 : 2 )))
+LEAF_CONFIGS := akeno_clamp akeno_mux akeno_amp akeno_bias akeno_ls
+
 signoff: views
 	mkdir -p build/logs
 	rm -f build/logs/signoff_*.status
-	for config in $(CONFIGS); do \
-		{ signoff run signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1; \
-		  echo $$? > build/logs/signoff_$$config.status; } & \
-	done; wait; \
+	export OPENBLAS_NUM_THREADS=1; \
+	{ signoff run signoff/akeno_macro.toml -j 1 > build/logs/signoff_akeno_macro.log 2>&1; \
+	  echo $$? > build/logs/signoff_akeno_macro.status; } & \
+	{ for config in akeno $(LEAF_CONFIGS); do \
+		signoff run signoff/$$config.toml -j $(SIGNOFF_CORES) > build/logs/signoff_$$config.log 2>&1; \
+		echo $$? > build/logs/signoff_$$config.status; \
+	  done; } & \
+	wait; \
 	status=0; for config in $(CONFIGS); do \
 		cat build/logs/signoff_$$config.log; \
 		[ "$$(cat build/logs/signoff_$$config.status 2>/dev/null)" = 0 ] || status=1; \

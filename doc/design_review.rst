@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the design, by reading it against the specification and working each case by hand. A second reading of the plan added cases 11 to 15. Simulations of the first landing added cases 16 to 20, and a reading of the plan for the drawn blocks added cases 21 to 25. A reading of the built project added cases 26 to 33, and a reading of the plan for the drawn path, the macro and the modes added cases 34 to 38. Each case is kept below with the fix that the design carries, or the reason for none, and the run or row that covers it. Rows named here are the project's own rows in signoff/akeno.toml unless the specification locks them.
+The plan was reviewed before the design, by reading it against the specification and working each case by hand. A second reading of the plan added cases 11 to 15. Simulations of the first landing added cases 16 to 20, and a reading of the plan for the drawn blocks added cases 21 to 25. A reading of the built project added cases 26 to 33, a reading of the plan for the drawn path, the macro and the modes added cases 34 to 38, and a review of the drawn path as built, with testbenches that the project had not run, added cases 39 to 45. Each case is kept below with the fix that the design carries, or the reason for none, and the run or row that covers it. Rows named here are the project's own rows in signoff/akeno.toml unless the specification locks them.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +170,8 @@ The plan was reviewed before the design, by reading it against the specification
    * - 32
      - Suspected: wake and power-down never run with the controller's gates on transistors.
      - medium
-     - Still open. Only the switch runs with the controller on transistors (tt); wake and power-down run with the co-simulated gate netlist. The macro's own row, with the controller on its extracted transistors, is to cover it and stands in signoff/pending until it is built.
-     - switch_gates bench (tt) for now; signoff/pending
+     - The macro's bench runs from reset at tt on the extraction of the whole macro, controller included, so the level shifters see the extracted kit gates' edges: EN wakes the buffer into the 0.7 V pad, and the switch to the 1.7 V pad follows. It prints the wake time, «WAKE» us in the CI run of «RUN». Power-down still runs with the co-simulated gate netlist, and power-up with the routed controller on schematic transistors at every corner.
+     - macro_switch bench of signoff/akeno_macro.toml (row settle_by_rdy_macro, figure wake_us); powerup and powerup_clocked benches
    * - 33
      - Suspected: two crossings keep thin margins, the mirror share and the phase margin at ss_cold with bcs passives.
      - medium
@@ -190,8 +190,8 @@ The plan was reviewed before the design, by reading it against the specification
    * - 36
      - The top metals are not free, and the stock integration run cannot power the macro.
      - high
-     - Belongs to the macro, which is not built yet; it stands in signoff/pending.
-     - signoff/pending
+     - The macro uses Metal1 to TopMetal1, and its supplies are TopMetal2 straps that are its pins (AVSS twice, AVDD and DVDD), clear of every capacitor, reached from the leaves' rails by via stacks and TopMetal1 columns. The controller's Metal5 straps meet the AVSS and DVDD straps through TopVia1 and TopVia2. The LEF, which obstructs Metal1 to Metal5, and the integration run with its own power script belong to the views and stand in signoff/pending.
+     - tests/test_macro_layout.py (straps clear of every MIM, supply pins on TopMetal2); signoff/pending for the LEF and the integration run
    * - 37
      - Low power breaks the mirror share and thins the phase margin.
      - medium
@@ -202,3 +202,38 @@ The plan was reviewed before the design, by reading it against the specification
      - medium
      - Belongs to sensor-open detection, which is not built yet; it stands in signoff/pending.
      - signoff/pending
+   * - 39
+     - Two benches share a cached fit, and the cache's key misses what the fit reads.
+     - high
+     - The cache is gone. One model bench a corner fits the model to its own transistor records, runs the agreement decks and then the 200 us scan on the same fit, in its own run folder, and keeps nothing for another bench or a later run. The locked row model_scan reads model.worst_err_mv, and the lock was copied again. In the CI run of «RUN» the scan's worst error was «SCAN» mV.
+     - model bench at every corner (rows model_noise, model_scan and the model's own rows); signoff lock
+   * - 40
+     - The clamp's discharge path is drawn at the PCell's minimum metal, 0.8 um of Metal1 from PAD to the NMOS.
+     - medium
+     - Each primary device has 20 fingers, and every drain and source strip is 0.6 um of Metal1 under a 0.7 um Metal2 strap over its length, joined by a column of vias, with 5.5 um rails of Metal1 and Metal2 (failure 19). layout/akeno_clamp.py reads its GDS back and prints the narrowest cut from the PAD pin to each rail, 11.0 um, through 319 vias on each path. No HBM level is simulated or claimed.
+     - tests/test_clamp_layout.py (narrowest cut at least 10 um, via counts); signoff run of signoff/akeno_clamp.toml (drc, lvs)
+   * - 41
+     - The pad NMOS has nothing to collect the carriers that an overloaded pad injects.
+     - medium
+     - Double guard rings as pad cells have them: the NMOS in a ptap ring on AVSS inside an ntap ring on AVDD, the PMOS in an ntap ring on AVDD inside a ptap ring on AVSS. The injected current is not simulated, because neither the compact models nor a capacitance-only extraction can show it, and the datasheet says so.
+     - tests/test_clamp_layout.py (both rings close around each primary device, ntap rings 1 um wide, nBuLay 1 um inside NWell); LVS of akeno_clamp
+   * - 42
+     - bias_start judges VBP against 1 % of its absolute value, about 17 % of the current.
+     - low
+     - The amplifier has a supply source of its own in benches/block/bias_start.sp, and the row judges its current (tail and second stage) within 1 % of its final value. On the extracted bias it settles in «BIASSTART» us at worst («BIASCORNER», CI run of «RUN»), against 1 us.
+     - row bias_start of signoff/akeno_bias.toml at every corner
+   * - 43
+     - clamp_leak is measured at the less leaky end of the input range.
+     - low
+     - The bench holds the pad at 1.7 V and then at 0.7 V and prints both, and the row judges the larger: «CLAMPLEAK» nA at ff_hot on the extracted clamp in the CI run of «RUN», at the 0.7 V end.
+     - row clamp_leak of signoff/akeno_clamp.toml
+   * - 44
+     - The bias mirror's dummies sit on their own diffusion, so xmb1 holds both diffusion ends.
+     - low
+     - The mirror is one continuous active of six fingers, a dummy, A B B A and a dummy, with the dummies' gate, source and drain on IBIAS, which LVS drops as shorted. The script stops if the row would not end on IBIAS, and the centroid offset of xmb1 and xmb2 stays 0.000 um.
+     - tests/test_bias_layout.py (one diffusion, shorted dummies at both ends, symmetric order); tests/test_centroids.py
+   * - 45
+     - The controller's switching current returns through the analog ground, and no bench shows it.
+     - medium
+     - The macro's bench reaches AVDD, DVDD and AVSS each through 1 nH and 0.5 ohm, with 100 pF at the macro's supply pins, the sensors on the board's ground and the load on the die's AVSS, and judges OUT against the die's AVSS. In the CI run of «RUN» the die's ground moved by «GROUND» mV peak to peak, the macro drew «IPEAK» mA at peak and «IMEAN» uA on average from DVDD, and OUT stayed within «RDYERR» mV after RDY («EDGE» mV at the clock edges). Before RDY the ground rings by about ±1 mV for 2 to 3 ns after the clock edges at which the controller's counters toggle, so the switch settles within 1 mV to the end of the record «SETTLE» ns after the select edge, against about 440 ns with ideal supplies. The datasheet gives the network as integration guidance.
+     - macro_switch bench of signoff/akeno_macro.toml (row settle_by_rdy_macro; figures rdy_err_mv, clk_edge_err_mv, idvdd_peak_ma, idvdd_mean_ua, ground_pp_mv)

@@ -112,3 +112,8 @@ The power-down copy of the level shifter has its EN tied to AVDD in the macro. T
 
 The power-up bench holds the clock low while the supplies ramp. With the controller typed from the routed netlist, whose clock tree hangs two buffers on CLK, the run at ss_cold stopped with 'timestep too small' inside the tie cell that held CLK, 0.68 us into the ramp with the analog supply first and DVDD still at 0 V, and it stopped there again on a second run (signoff sim of the power-up bench at ss_cold, five leaves extracted). Gear integration, a 1 Tohm shunt on every node and a kit buffer with its input low in place of the tie cell each let the run finish with no switch closed and power-down held, in 245 s of CPU. The buffer stands for the converter's own clock driver, as in the other benches, and needs no option that would apply to the whole deck, so the bench now holds the clock with it. Both rows were met at all four corners, in 228 to 243 s of CPU a corner (same bench and view).
 
+
+22. Model fault not caught when the settling fit ran out of evaluations
+-----------------------------------------------------------------------
+
+With the bias reference ten times as wide (fault bias_reference_wide_model), the model bench at ff_hot stopped with 'settling fit failed: The maximum number of function evaluations is exceeded' (CI run of c1c65e6, five leaves extracted with the redrawn clamp and bias), so row model_noise_own gave no value there and the fault counted as not caught. The local fit of slew rate and doublet accepts only steps that lower its residual, so when it runs out of its 60 evaluations its point is still the best that it found. The bench now takes that point and stops only on a fit that fails outright or leaves a parameter that is not finite, and row model_settle_agreement judges the fit as before.

@@ -193,8 +193,10 @@ def refine_settling(parameters, corner, folder):
     grid = [(math.log(pole), math.log(ratio), math.log(rate)) for pole in np.geomspace(0.3e6, 20e6, 14)
             for ratio in np.geomspace(0.3, 5, 10) for rate in (0.9 * slew, slew, 1.1 * slew)]
     start = min(grid, key=lambda x: float(np.sum(residual(x) ** 2)))
+    # The local fit accepts only steps that lower the residual, so where it runs out of evaluations
+    # (status 0) its point is still the best found, and row model_settle_agreement judges it.
     done = least_squares(residual, start, diff_step=0.02, max_nfev=60)
-    if not done.success:
+    if done.status < 0 or not np.all(np.isfinite(done.x)):
         raise BenchError(f"settling fit failed: {done.message}")
     return values(done.x)
 
