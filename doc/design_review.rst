@@ -170,7 +170,7 @@ The plan was reviewed before the design, by reading it against the specification
    * - 32
      - Suspected: wake and power-down never run with the controller's gates on transistors.
      - medium
-     - The macro's bench runs from reset at tt on the extraction of the whole macro, controller included, so the level shifters see the extracted kit gates' edges: EN wakes the buffer into the 0.7 V pad, and the switch to the 1.7 V pad follows. It prints the wake time, «WAKE» us in the CI run of «RUN». Power-down still runs with the co-simulated gate netlist, and power-up with the routed controller on schematic transistors at every corner.
+     - The macro's bench runs from reset at tt on the extraction of the whole macro, controller included, so the level shifters see the extracted kit gates' edges: EN wakes the buffer into the 0.7 V pad, and the switch to the 1.7 V pad follows. It prints the wake time, 0.83 us in the CI run of f97a08e. Power-down still runs with the co-simulated gate netlist, and power-up with the routed controller on schematic transistors at every corner.
      - macro_switch bench of signoff/akeno_macro.toml (row settle_by_rdy_macro, figure wake_us); powerup and powerup_clocked benches
    * - 33
      - Suspected: two crossings keep thin margins, the mirror share and the phase margin at ss_cold with bcs passives.
@@ -205,7 +205,7 @@ The plan was reviewed before the design, by reading it against the specification
    * - 39
      - Two benches share a cached fit, and the cache's key misses what the fit reads.
      - high
-     - The cache is gone. One model bench a corner fits the model to its own transistor records, runs the agreement decks and then the 200 us scan on the same fit, in its own run folder, and keeps nothing for another bench or a later run. The locked row model_scan reads model.worst_err_mv, and the lock was copied again. In the CI run of «RUN» the scan's worst error was «SCAN» mV.
+     - The cache is gone. One model bench a corner fits the model to its own transistor records, runs the agreement decks and then the 200 us scan on the same fit, in its own run folder, and keeps nothing for another bench or a later run. The locked row model_scan reads model.worst_err_mv, and the lock was copied again. In the CI run of f97a08e the scan's worst error was 0.23 to 0.43 mV over the four corners.
      - model bench at every corner (rows model_noise, model_scan and the model's own rows); signoff lock
    * - 40
      - The clamp's discharge path is drawn at the PCell's minimum metal, 0.8 um of Metal1 from PAD to the NMOS.
@@ -220,12 +220,12 @@ The plan was reviewed before the design, by reading it against the specification
    * - 42
      - bias_start judges VBP against 1 % of its absolute value, about 17 % of the current.
      - low
-     - The amplifier has a supply source of its own in benches/block/bias_start.sp, and the row judges its current (tail and second stage) within 1 % of its final value. On the extracted bias it settles in «BIASSTART» us at worst («BIASCORNER», CI run of «RUN»), against 1 us.
+     - The amplifier has a supply source of its own in benches/block/bias_start.sp, and the row judges its current (tail and second stage) within 1 % of its final value. On the extracted bias it settles in 0.51 us at worst (ss_cold, CI run of f97a08e), against 1 us.
      - row bias_start of signoff/akeno_bias.toml at every corner
    * - 43
      - clamp_leak is measured at the less leaky end of the input range.
      - low
-     - The bench holds the pad at 1.7 V and then at 0.7 V and prints both, and the row judges the larger: «CLAMPLEAK» nA at ff_hot on the extracted clamp in the CI run of «RUN», at the 0.7 V end.
+     - The bench holds the pad at 1.7 V and then at 0.7 V and prints both, and the row judges the larger: 1.43 nA at ff_hot on the extracted clamp in the CI run of f97a08e, at the 0.7 V end.
      - row clamp_leak of signoff/akeno_clamp.toml
    * - 44
      - The bias mirror's dummies sit on their own diffusion, so xmb1 holds both diffusion ends.
@@ -235,5 +235,5 @@ The plan was reviewed before the design, by reading it against the specification
    * - 45
      - The controller's switching current returns through the analog ground, and no bench shows it.
      - medium
-     - The macro's bench reaches AVDD, DVDD and AVSS each through 1 nH and 0.5 ohm, with 100 pF at the macro's supply pins, the sensors on the board's ground and the load on the die's AVSS, and judges OUT against the die's AVSS. In the CI run of «RUN» the die's ground moved by «GROUND» mV peak to peak, the macro drew «IPEAK» mA at peak and «IMEAN» uA on average from DVDD, and OUT stayed within «RDYERR» mV after RDY («EDGE» mV at the clock edges). Before RDY the ground rings by about ±1 mV for 2 to 3 ns after the clock edges at which the controller's counters toggle, so the switch settles within 1 mV to the end of the record «SETTLE» ns after the select edge, against about 440 ns with ideal supplies. The datasheet gives the network as integration guidance.
+     - The macro's bench reaches AVDD, DVDD and AVSS each through 1 nH and 0.5 ohm, with 100 pF at the macro's supply pins, the sensors on the board's ground and the load on the die's AVSS, and judges OUT against the die's AVSS. In the CI run of f97a08e the die's ground moved by 16.7 mV peak to peak, the macro drew 2.79 mA at peak and 14.9 uA on average from DVDD, and OUT stayed within 0.70 mV after RDY (0.17 mV at the clock edges). Before RDY the ground rings by about ±1 mV for 2 to 3 ns after the clock edges at which the controller's counters toggle, so the switch settles within 1 mV to the end of the record 853 ns after the select edge, against about 440 ns with ideal supplies. The datasheet gives the network as integration guidance.
      - macro_switch bench of signoff/akeno_macro.toml (row settle_by_rdy_macro; figures rdy_err_mv, clk_edge_err_mv, idvdd_peak_ma, idvdd_mean_ua, ground_pp_mv)

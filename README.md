@@ -1,6 +1,6 @@
 # Akeno
 
-Akeno is the analog input path of a precision sensor ADC, built as a hard macro on IHP SG13G2. Four ESD-protected pads feed a transmission-gate 4:1 mux, and a PMOS-input two-stage Miller amplifier in unity gain drives the converter's 4 pF sampling capacitor. A bias mirror fed with 10 uA biases the amplifier and powers it down, and a small controller on the 1.2 V core supply sequences the mux, power-down and wake-up and raises RDY when the output is valid. The input-referred noise is budgeted at 10 kHz: the input pair's channel noise carries most of it, and its flicker noise and the mirror load are held to small shares. Every analog leaf (pad clamp, mux, amplifier, bias and level shifter) is drawn by a short gdstk script on the kit's PCells, with the input pair, the mirror and the bias mirror in common centroid, and every row is judged on their extractions. A Verilog-A model, fitted to the transistors at every corner, runs the records that are too long for transistors, and the controller goes through the kit's OpenROAD flow. doc/datasheet.rst is the reference manual.
+Akeno is the analog input path of a precision sensor ADC, built as a hard macro on IHP SG13G2. Four ESD-protected pads feed a transmission-gate 4:1 mux, and a PMOS-input two-stage Miller amplifier in unity gain drives the converter's 4 pF sampling capacitor. A bias mirror fed with 10 uA biases the amplifier and powers it down, and a small controller on the 1.2 V core supply sequences the mux, power-down and wake-up and raises RDY when the output is valid. The input-referred noise is budgeted at 10 kHz: the input pair's channel noise carries most of it, and its flicker noise and the mirror load are held to small shares. Every analog leaf (pad clamp, mux, amplifier, bias and level shifter) is drawn by a short gdstk script on the kit's PCells, with the input pair, the mirror and the bias mirror in common centroid, and every row is judged on their extractions. layout/akeno.py places the leaves and the controller's routed GDS and draws the wiring between them, so the macro is one drawn cell, signed off on its own and simulated whole from its extraction, controller included. A Verilog-A model, fitted to the transistors at every corner, runs the records that are too long for transistors, and the controller goes through the kit's OpenROAD flow. doc/datasheet.rst is the reference manual.
 
 ```
  PAD0 ─[clamp]─┐                        ┌────────── amp ───────────┐
@@ -14,43 +14,63 @@ Akeno is the analog input path of a precision sensor ADC, built as a hard macro 
                      └──► RDY           [bias] ◄── IBIAS (10 uA in)
 ```
 
+The drawn macro keeps the pads on its left edge, OUT and IBIAS on its right edge and the digital pins on its top edge, with the level shifters between the controller and the mux:
+
+```
+          CLK RST_N EN SEL0 SEL1 RDY (top edge)
+     ┌────────┬──────────┬────────────┬─────────────────────┐
+     │ clamp3 │ ls x5    │ controller │                     │
+PAD3 ┤        │          └────────────┘     ┌──────┐        │
+     │        │                             │ bias ├────────┤ IBIAS
+     ├────────┤     VIN, feedback and PD lines between AVSS shields
+PAD2 ┤ clamp2 ├──┬─────┬─────────────────────────────────────┤
+     │        │  │ mux │ amplifier                           ├ OUT
+     ├────────┤  └─────┘                                     │
+PAD1 ┤ clamp1 │                                              │
+     ├────────┤                                              │
+PAD0 ┤ clamp0 │                                              │
+     └────────┴──────────────────────────────────────────────┘
+        AVSS, AVDD and DVDD on TopMetal2 straps across the macro
+```
+
 ## Results
 
-The figures below come from the CI run of 2026-12-26: `.ci/run` on a clean clone of commit 5cf0bca with an empty HOME and a copy of shared/ beside it (signoff 1.6c). It printed SIGNOFF PASS for all six configurations (signoff/akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml, akeno_ls.toml and akeno.toml), and took 26 minutes of wall time on 8 cores and 87.7 CPU-minutes. The datasheet tables that the CI run of b58deba wrote differ from this run's only in the two model settling rows (model_settle_own 570.9 ns and model_settle_agreement 5.07 % then), which moved with the model's fit (doc/failures.rst, failure 18). Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. doc/datasheet.rst holds every row of the same run, generated from its values, with the noise budget by device at every corner and the plots.
+The figures below come from the CI run of 2026-12-26: `.ci/run` on a clean clone of commit f97a08e with an empty HOME and a copy of shared/ beside it (signoff 1.6c). It printed SIGNOFF PASS for all seven configurations (signoff/akeno_macro.toml, akeno.toml, akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml and akeno_ls.toml). Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. doc/datasheet.rst holds every row of the same run, generated from its values, with the noise budget by device at every corner and the plots.
 
-All five analog leaves are drawn, so signoff/akeno.toml simulates their extractions (capacitance only), and only the kit's standard cells and the estimated wiring between the blocks (VIN, the feedback wire, VBP, the switch and power-down lines) stay schematic. That view is called "five leaves extracted" below. The configurations of kind analog judge one row on each drawn block alone, with the rest of its bench as schematic. The model rows come from the Verilog-A model, fitted at each corner to the core with the five leaves extracted.
+signoff/akeno.toml simulates the extractions of the five drawn leaves (capacitance only), with the kit's standard cells as schematics and the wiring between the blocks as the capacitance that the macro's extraction gives it. That view is called "five leaves extracted" below. signoff/akeno_macro.toml simulates the extraction of the whole macro, controller included, at tt. The configurations of kind analog judge one row on each drawn block alone, with the rest of its bench as schematic. The model rows come from the Verilog-A model, fitted at each corner to the core with the five leaves extracted.
 
 | Row | Limit | Worst | At | View | Status |
 |---|---|---|---|---|---|
-| noise, input-referred at 10 kHz | at most 25 nV/rtHz | 14.00 nV/rtHz | ss_hot | five leaves extracted | met |
+| noise, input-referred at 10 kHz | at most 25 nV/rtHz | 14.0 nV/rtHz | ss_hot | five leaves extracted | met |
 | noise (akeno_mux.toml) | at most 25 nV/rtHz | 14.07 nV/rtHz | ss_hot | mux extracted | met |
 | noise_pair_channel, share | at least 60 % | 77.1 % | ss_cold | five leaves extracted | met |
 | noise_pair_flicker, share | at most 25 % | 11.6 % | ss_cold | five leaves extracted | met |
-| noise_mirror, share | at most 10 % | 9.64 % | ff_hot | five leaves extracted | met |
-| psrr_10k | at least 45 dB | 72.5 dB | ss_hot | five leaves extracted | met |
-| psrr_1m (stretch) | at least 20 dB | 33.5 dB | ss_hot | five leaves extracted | met |
+| noise_mirror, share | at most 10 % | 9.65 % | ff_hot | five leaves extracted | met |
+| psrr_10k | at least 45 dB | 72.4 dB | ss_hot | five leaves extracted | met |
+| psrr_1m (stretch) | at least 20 dB | 33.2 dB | ss_hot | five leaves extracted | met |
 | settle, 0.7 V to 1.7 V pad into 4 pF | at most 1000 ns | 544 ns | ss_hot | five leaves extracted | met |
-| phase_margin, 4 pF | at least 55 deg | 67.1 deg | ff_hot | five leaves extracted | met |
-| phase_margin (akeno_amp.toml) | at least 55 deg | 67.1 deg | ff_hot | amplifier extracted | met |
+| phase_margin, 4 pF | at least 55 deg | 67.0 deg | ff_hot | five leaves extracted | met |
+| phase_margin (akeno_amp.toml) | at least 55 deg | 67.0 deg | ff_hot | amplifier extracted | met |
 | powerdown_current, 85 C | at most 0.5 uA | 0.017 uA | ff_hot | five leaves extracted | met |
 | wake, EN to 1 mV of a 1.0 V input | at most 5 us | 0.72 us | ss_hot | five leaves extracted | met |
 | active_current | at most 320 uA | 248 uA | tt | five leaves extracted | met |
-| offset, 3 sigma of 30 samples (stretch) | within 6 mV | -0.51 mV | tt | five leaves extracted | met |
+| offset, 3 sigma of 30 samples (stretch) | within 6 mV | -0.59 mV | tt | five leaves extracted | met |
 | function_tt, four-channel scan | at most 1 mV | 0.059 mV | tt | five leaves extracted | met |
 | function, four-channel scan | at most 1 mV | 0.20 mV | ss_hot | five leaves extracted | met |
 | model_noise, model against transistors at 10 kHz | within 1.5 dB | 0.012 dB | ss_hot | model | met |
-| model_scan, 200 us scan with 1 MHz ripple (stretch) | none | 0.26 mV | tt | model | printed |
+| model_scan, 200 us scan with 1 MHz ripple (stretch) | none | 0.26 mV at tt, 0.43 mV at worst | | model | printed |
 | logic_bench and logic_reset (Icarus) | 0 | 0 | | RTL | met |
-| logic_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.405 ns | | OpenROAD flow | met |
-| logic_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.166 ns | | OpenROAD flow | met |
+| logic_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.413 ns | | OpenROAD flow | met |
+| logic_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.169 ns | | OpenROAD flow | met |
 | logic_route, routing violations | 0 | 0 | | OpenROAD flow | met |
 
-The project's own rows, same run. The first three judge a drawn block alone in its own configuration; the rest are in signoff/akeno.toml.
+The project's own rows, same run. The first four judge a drawn cell alone in its own configuration; the rest are in signoff/akeno.toml.
 
 | Row | Limit | Worst | At | View | Status |
 |---|---|---|---|---|---|
-| clamp_leak (akeno_clamp.toml), AVDD current into one pad at 1.7 V | at most 20 nA | 1.13 nA | ff_hot | clamp extracted | met |
-| bias_start (akeno_bias.toml), VBP within 1 % after PD falls | at most 1 us | 0.32 us | ss_cold | bias extracted | met |
+| settle_by_rdy_macro (akeno_macro.toml), switch after a wake from reset, supply network, OUT against the die's AVSS | at most 950 ns | 853 ns | tt | macro extracted, controller included | met |
+| clamp_leak (akeno_clamp.toml), AVDD current into one pad at 0.7 V and 1.7 V, the larger | at most 20 nA | 1.43 nA | ff_hot | clamp extracted | met |
+| bias_start (akeno_bias.toml), amplifier current within 1 % after PD falls | at most 1 us | 0.51 us | ss_cold | bias extracted | met |
 | ls_delay (akeno_ls.toml), A to Y or YB | at most 10 ns | 3.81 ns | ss_hot | level shifter extracted | met |
 | offset_systematic, no mismatch | within 0.3 mV | -0.16 mV | ss_hot | five leaves extracted | met |
 | m1_saturation, 0.7 and 1.7 V | at least 0.05 V | 0.171 V | ss_hot | five leaves extracted | met |
@@ -60,84 +80,78 @@ The project's own rows, same run. The first three judge a drawn block alone in i
 | m1_headroom, M1 source-drain voltage | at least 0.25 V | 0.299 V | ss_hot | five leaves extracted | met |
 | settle_by_rdy | at most 950 ns | 544 ns | ss_hot | five leaves extracted | met |
 | settle_by_rdy_10k, every pad through 10 kohm | at most 950 ns | 536 ns | ss_hot | five leaves extracted | met |
-| settle_by_rdy_gates, controller on transistors | at most 950 ns | 435 ns | tt | five leaves extracted | met |
-| rdy_after_settling_switch, _10k, _gates, _wake, _scan | at most 1 mV | 0.115, 0.113, 0.045, 0.157, 0.201 mV | ss_hot (gates tt) | five leaves extracted | met |
+| rdy_after_settling_switch, _10k, _wake, _scan | at most 1 mV | 0.115, 0.113, 0.157, 0.201 mV | ss_hot | five leaves extracted | met |
 | overload, pads at -1 V and AVDD + 1 V | at most 1 mV | 0.157 mV | ss_hot | five leaves extracted | met |
 | powerup_switches, powerup_pd, clock held | 0 | 0 | all | five leaves extracted | met |
 | powerup_switches_clocked, powerup_pd_clocked | 0 | 0 | tt | five leaves extracted | met |
 | psrr_avss_10k | at least 45 dB | 58.5 dB | ss_hot | five leaves extracted | met |
-| psrr_10k_rs10k, pad 0 through 10 kohm | at least 45 dB | 55.0 dB | ss_hot | five leaves extracted | met |
+| psrr_10k_rs10k, pad 0 through 10 kohm | at least 45 dB | 54.9 dB | ss_hot | five leaves extracted | met |
 | psrr_avss_1m (stretch) | at least 20 dB | 17.1 dB | ss_hot | five leaves extracted | missed (stretch, gates nothing) |
 | ls_delay, A to Y or YB into a mux channel | at most 10 ns | 3.81 ns | ss_hot | level shifter and mux extracted | met |
 | ls_delay_sf_cold (sf, -40 C, 3.6 V, DVDD 1.08 V) | at most 10 ns | 2.15 ns | own corner | level shifter and mux extracted | met |
 | ls_delay_ss_cold_high (ss, -40 C, 3.6 V, wcs) | at most 10 ns | 2.75 ns | own corner | level shifter and mux extracted | met |
 | ls_delay_mismatch, 12 samples at sf, -40 C, 3.6 V | at most 10 ns | 2.20 ns | own corner | level shifter and mux extracted | met |
 | m1_saturation_sf_hot (sf, 85 C, 3.0 V, wcs) | at least 0.05 V | 0.119 V | own corner | five leaves extracted | met |
-| m1_saturation_fs_cold (fs, -40 C, 3.6 V) | at least 0.05 V | 0.749 V | own corner | five leaves extracted | met |
+| m1_saturation_fs_cold (fs, -40 C, 3.6 V) | at least 0.05 V | 0.750 V | own corner | five leaves extracted | met |
 | noise_mirror_ss_cold_bcs (ss, -40 C, 3.0 V, bcs) | at most 10 % | 9.88 % | own corner | five leaves extracted | met |
 | noise_mirror_ss_hot_bcs (ss, 85 C, 3.0 V, bcs) | at most 10 % | 9.88 % | own corner | five leaves extracted | met |
 | noise_mirror_ff_hot_low (ff, 85 C, 3.0 V, bcs) | at most 10 % | 9.78 % | own corner | five leaves extracted | met |
 | phase_margin_ss_cold_bcs (ss, -40 C, 3.0 V, bcs) | at least 55 deg | 58.2 deg | own corner | five leaves extracted | met |
 | model_extracted, pair fingers in the fitted netlist | at least 90 | 96 | all | model bench | met |
 | model_noise_own, model at 10 kHz | at most 25 nV/rtHz | 13.6 nV/rtHz | ss_hot | model | met |
-| model_settle_own, model switch into 1 mV | at most 1000 ns | 565 ns | ss_hot | model | met |
-| model_psrr_10k_agreement, _1m_agreement | within 2 dB | 0.17, -0.95 dB | ss_cold, ss_hot | model | met |
-| model_settle_agreement, rising switch, fitted on the falling one and a small one | within 15 % | 3.9 % | ss_hot | model | met |
+| model_settle_own, model switch into 1 mV | at most 1000 ns | 549 ns | ss_hot | model | met |
+| model_psrr_10k_agreement, _1m_agreement | within 2 dB | 0.21, -0.65 dB | tt, ss_hot | model | met |
+| model_settle_agreement, rising switch, fitted on the falling one and a small one | within 15 % | -12.2 % | ss_cold | model | met |
 
-One row misses: the stretch row psrr_avss_1m prints 17.1 dB against 20 dB at ss_hot (17.1 to 20.9 dB over the corners, met at tt and ss_cold). It gates nothing and stands in signoff/pending. With a 10 kohm source the rejection from AVDD keeps 45 dB at 10 kHz up to 32.5 kohm (ss_hot). Wake and power-down run with the controller as its co-simulated gate netlist; only the switch runs with the controller on transistors (tt), and the macro's own row, which is to run wake on the controller's transistors, is not built yet (signoff/pending).
+The macro's bench also printed, at tt on the extracted macro: wake from EN into 1 mV of the 0.7 V pad in 0.83 us, at most 0.70 mV of error from RDY to the end of the record and 0.17 mV at the clock edges while RDY is high, 2.79 mA peak and 14.9 uA mean of DVDD current into the macro, and 16.7 mV peak to peak on the die's AVSS. Before RDY the die's ground rings by about 1 mV after the clock edges at which the controller's counters toggle, and the last such ring sets the settling figure of 853 ns, against 436 ns at tt for the switch bench with ideal supplies.
 
-Areas of the drawn blocks (reported, not binding), from the same run: akeno_amp 28,357 um2 (204 by 139 um), akeno_bias 2,885 um2 (81 by 36 um), akeno_mux 2,625 um2 (35 by 75 um), akeno_clamp 1,675 um2 (28 by 60 um) and akeno_ls 854 um2 (63 by 14 um). doc/plots holds a picture of each. The layout scripts printed centroid offsets of 0.000 um for M1/M2, M3/M4 and xmb1/xmb2. The project's own rule script (layout/rules.py) found no LU.b or wide-metal spacing violation on any of the five GDS.
+One row misses: the stretch row psrr_avss_1m prints 17.1 dB against 20 dB at ss_hot (17.1 to 20.9 dB over the corners, met at tt and ss_cold). It gates nothing and stands in signoff/pending. With a 10 kohm source the rejection from AVDD keeps 45 dB at 10 kHz up to 31.9 kohm (ss_hot). Power-down runs with the controller as its co-simulated gate netlist, power-up with the routed controller on schematic transistors, and the macro's bench runs wake and the switch on the controller's extracted transistors. The model's rising switch now settles 12.2 % faster than the transistors' at ss_cold (3.9 % before the clamp and bias were redrawn), inside the 15 % allowed.
 
-Five planted faults were caught in the same run: bias_reference_wide (the bias reference ten times as wide, rebuilt into the bias GDS) by the noise row, the same patch as bias_reference_wide_model by the refitted model's own noise row, miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier, pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench. The crossings of the specification's ranges are tabled in doc/crossings.rst, run on the five extracted leaves of the CI run of f516859 (the leaves are the same in 5cf0bca), which found the two thin mirror shares that are now rows, and `make model-records` runs the model's long records into doc/model_records.rst.
+The macro is 315.5 by 242.0 um, 76,351 um2 against a budget of 0.1 mm2, and doc/plots/akeno.png shows it. Areas of the drawn leaves (reported, not binding), from the same run: akeno_amp 28,357 um2 (204 by 139 um), akeno_bias 2,821 um2 (79 by 36 um), akeno_clamp 2,794 um2 (47 by 59 um), akeno_mux 2,625 um2 (35 by 75 um) and akeno_ls 854 um2 (63 by 14 um). The controller's block is 62.4 by 52.92 um. The layout scripts printed centroid offsets of 0.000 um for M1/M2, M3/M4 and xmb1/xmb2, and the clamp script a narrowest cut of 11.0 um with 319 vias from PAD to each rail. The project's own rule script (layout/rules.py) found no LU.b or wide-metal spacing violation on the five leaves or the macro.
 
-signoff/pending lists two suspected faults of the tools, each with the project's own check that stands in, the stretch miss above, one crossing case (M1's headroom at sf, 85 C with wcs passives, 0.247 V against the 0.25 V of the locked corners, with M1 still saturated), and the macro, its views, the controller's compact flow and the two modes, which are not built yet.
+Five planted faults were caught in the same run: bias_reference_wide (the bias reference ten times as wide, rebuilt into the bias GDS) by the noise row (28.9 to 44.6 nV/rtHz), the same patch as bias_reference_wide_model by the refitted model's own noise row (27.9 to 43.0 nV/rtHz), miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier (-25.7 deg), pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench (49 failures). `make model-records` runs the model's long records into doc/model_records.rst, which was not run again on this landing.
+
+signoff/pending lists two suspected faults of the tools, each with the project's own check that stands in, the stretch miss above, one crossing case (M1's headroom at sf, 85 C with wcs passives, 0.247 V against the 0.25 V of the locked corners, with M1 still saturated; doc/crossings.rst comes from the leaves of the CI run of f516859 and was not run again on the redrawn clamp and bias), CI's CPU time over its budget, and the macro's views and the two modes, which are not built yet.
 
 ### CPU time by bench
 
-From the same run. ngspice reports no CPU time, so the table starts from the wall time of every run, taken from the file times of its folder (from the netlist written at its start to its last file). Those add up to 78.4 minutes for the benches and faults. The build, the tests, the rule script and DRC, LVS and extraction of the five blocks were measured apart with /usr/bin/time on a clean clone of f516859 (0.7 and 1.3 CPU-minutes; none of them has changed since), and about 0.7 more is the datasheet and the sign-off's own work; that 2.7 is the last line. The benches' wall times are scaled by one factor (1.085) so that the rows add up to the printed total; the factor is above 1 because the flow runs two threads and the sign-off's own steps run beside the benches. Each row is therefore an estimate, and its share of the whole is the measured one. model_scan waits about a minute at each corner for the model bench's fit, which it then copies (tools/model_bench.py), and only the time after the copy counts; the waiting takes no CPU. Rounded, the rows add up to 87.6.
+.ci/run printed 44.6 minutes of wall time and 142.9 CPU-minutes in the run above, over the 100 CPU-minutes and 30 minutes of wall time that CI is budgeted on 8 cores; signoff/pending lists the miss (ci_cpu_time). The configuration of the whole path ran on half the cores beside the macro's, and the leaves' configurations after it. The CI run of c1c65e6 before it, with every configuration side by side on all cores, took 28.5 minutes and 154.4 CPU-minutes, because runs slow each other here: the switch bench took 63 s of CPU at tt alone, 75 s with four runs at once and 91 s with nine (doc/failures.rst, failure 23).
 
-| Bench | Runs | Wall-minutes | CPU-minutes, scaled |
-|---|---|---|---|
-| switch_gates (controller on transistors, 0.1 ns steps, tt) | 1 | 15.2 | 16.5 |
-| powerup (clock held, 1 ns steps, KLU, controller on transistors) | 4 | 10.1 | 10.9 |
-| model (transistor records, fit and agreement) | 4 | 10.1 | 10.9 |
-| scan | 4 | 6.5 | 7.0 |
-| faults (five; the model fault refits the model at four corners) | 5 faults | 6.3 | 6.8 |
-| powerup_clocked (1 ns steps, KLU, tt) | 1 | 3.9 | 4.2 |
-| ls_mismatch | 12 samples | 2.9 | 3.2 |
-| switch_10k | 4 | 2.7 | 2.9 |
-| switch | 4 | 2.6 | 2.9 |
-| offset | 34 | 2.4 | 2.6 |
-| noise_crossings, stability_crossings, op_crossings, ls_crossings | 8 cases | 2.1 | 2.3 |
-| wake_select | 4 | 2.0 | 2.1 |
-| wake | 4 | 1.9 | 2.1 |
-| psrr | 4 | 1.9 | 2.0 |
-| noise | 4 | 1.3 | 1.4 |
-| ls_delay | 4 | 1.0 | 1.1 |
-| ctrl_flow (OpenROAD flow) | 1 | 0.9 | 1.0 |
-| overload, powerdown, stability, op, supply, ctrl_sim | 18 | 4.0 | 4.4 |
-| rows of the five drawn blocks' own configurations | 17 | 0.4 | 0.5 |
-| model_scan (the model bench's fit, copied, then the 200 us scan on the model) | 4 | 0.1 | 0.1 |
-| build, tests, rule script, DRC, LVS, extraction, datasheet, sign-off | | | 2.7 |
-| total, as printed by .ci/run | | 78.4 | 87.7 |
+ngspice reports no CPU time, so the table gives the wall time of every run, taken from the file times of its folder (from the netlist written at its start to its last file). With at most five runs at once they add up to 137.1 minutes, near the CPU time printed for everything, which also holds the build, the tests, DRC, LVS and extraction and the datasheet.
 
-The CI run of d3748f2 before it printed 103.3 CPU-minutes, over the 100 allowed: its power-up runs had lost KLU at each reset and took 18.4 minutes, and model_scan fitted the model a second time (7.7 minutes). doc/failures.rst, failure 18, has both.
+| Bench | Runs | Wall-minutes |
+|---|---|---|
+| macro_switch (whole macro extracted, controller on transistors, 0.1 ns steps, tt) | 1 | 20.9 |
+| powerup (clock held, 1 ns steps, routed controller on transistors) | 4 | 18.3 |
+| model (transistor records, fit, agreement and 200 us scan) | 4 | 15.3 |
+| fault bias_reference_wide_model (the model bench again under the fault) | 4 | 13.4 |
+| scan | 4 | 12.3 |
+| powerup_clocked (1 ns steps, tt) | 1 | 7.2 |
+| switch_10k, switch | 8 | 10.1 |
+| ls_mismatch | 12 samples | 4.5 |
+| offset | 34 | 4.0 |
+| wake_select, wake | 8 | 7.3 |
+| psrr, noise, powerdown, stability, overload, op, supply | 25 | 12.5 |
+| noise_crossings, stability_crossings, op_crossings, ls_crossings, ls_delay | 8 | 4.9 |
+| fault bias_reference_wide (noise), break_step_skipped, ctrl_sim, ctrl_flow | 8 | 3.5 |
+| rows and faults of the five drawn leaves' own configurations | 22 | 3.3 |
+| total of the runs (the rows are rounded) | | 137.1 |
 
 ## Ports
 
-| Port | Direction | Domain | Description |
-|---|---|---|---|
-| PAD0..PAD3 | in | analog | Sensor inputs, 0.7 to 1.7 V |
-| OUT | out | analog | Buffer output, 4 pF load; pulled to AVSS in power-down |
-| IBIAS | in | analog | 10 uA bias current into the pin; shorted to AVSS in power-down |
-| CLK | in | DVDD | Converter clock, 20 MHz |
-| RST_N | in | DVDD | Asynchronous reset, active low |
-| EN | in | DVDD | Enable. Low powers the macro down at once, with or without CLK; the release is synchronised |
-| SEL[1:0] | in | DVDD | Channel select, synchronous to CLK |
-| RDY | out | DVDD | Output valid. Low while SEL differs from the channel being served, so a converter that changes SEL at one edge never reads RDY of the old channel at the next |
-| AVDD | supply | | 3.0 to 3.6 V |
-| AVSS | supply | | Ground of the whole macro. Every substrate tie joins the one p-substrate, so the controller and the level shifters' inverters sit on AVSS, and the chip's digital ground (DVSS) joins it there |
-| DVDD | supply | | 1.08 to 1.32 V |
+| Port | Direction | Domain | Pin | Description |
+|---|---|---|---|---|
+| PAD0..PAD3 | in | analog | Metal3, left edge, PAD0 lowest | Sensor inputs, 0.7 to 1.7 V |
+| OUT | out | analog | Metal3, right edge | Buffer output, 4 pF load; pulled to AVSS in power-down |
+| IBIAS | in | analog | Metal3, right edge | 10 uA bias current into the pin; shorted to AVSS in power-down |
+| CLK | in | DVDD | Metal3, top edge | Converter clock, 20 MHz |
+| RST_N | in | DVDD | Metal3, top edge | Asynchronous reset, active low |
+| EN | in | DVDD | Metal3, top edge | Enable. Low powers the macro down at once, with or without CLK; the release is synchronised |
+| SEL0, SEL1 | in | DVDD | Metal3, top edge | Channel select, synchronous to CLK |
+| RDY | out | DVDD | Metal3, top edge | Output valid. Low while SEL differs from the channel being served, so a converter that changes SEL at one edge never reads RDY of the old channel at the next |
+| AVDD | supply | | TopMetal2 strap across the macro | 3.0 to 3.6 V |
+| AVSS | supply | | two TopMetal2 straps across the macro | Ground of the whole macro. Every substrate tie joins the one p-substrate, so the controller and the level shifters' inverters sit on AVSS, and the chip's digital ground (DVSS) joins it there |
+| DVDD | supply | | TopMetal2 strap over the controller | 1.08 to 1.32 V |
 
 RDY rises 19 clock cycles (0.95 us at 20 MHz) after the edge that takes a new select, and 42 cycles (2.1 us) after EN rises. A select change during wake-up restarts the settle count and leaves the wake count running.
 
@@ -149,22 +163,22 @@ Two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, builds the gm/ID tables, the amplifier sizes, the controller's gate netlist and its Icarus image, the compiled model, the GDS of the five drawn blocks and their pictures, runs `signoff run` on signoff/akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml, akeno_ls.toml and akeno.toml, prints signoff/pending, and writes the datasheet's tables and plots from the run |
+| `make` | Installs the Python packages, builds the gm/ID tables, the amplifier sizes, the controller's gate netlist and its Icarus image, the controller's routed GDS and netlist from its flow, the compiled model, the GDS of the five drawn blocks and of the macro with their pictures, runs `signoff run` on signoff/akeno_macro.toml, akeno.toml, akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml and akeno_ls.toml side by side, prints their reports and signoff/pending, and writes the datasheet's tables and plots from the run |
 | `make check` | Builds the same views, measures LU.b and the wide-metal spacing on every GDS (layout/rules.py) and runs the tests (pytest) |
 
-`.ci/run` runs `make check`, the sign-off and `make datasheet`, and prints its wall time and the CPU time of everything it ran. In the switch, wake and scan benches the controller runs as its Yosys gate netlist in Icarus through d_cosim, so every analog block stays on transistors at 1 ns steps. The power-up benches and one switch run keep the controller on transistors (doc/failures.rst, failure 6). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges on the extracted leaves of the last sign-off run of signoff/akeno.toml, outside CI, and writes doc/crossings.rst. `make model-records` runs the model's transfer and noise from 1 Hz on the model cards of the last sign-off run and writes doc/model_records.rst, and `make flow` runs the controller's flow alone. One bench at one corner runs with `signoff sim signoff/akeno.toml BENCH --corner CORNER`, or outside sign-off with `python3 tools/spice.py benches/BENCH.sp --corner CORNER`.
+`.ci/run` runs `make check`, the sign-off and `make datasheet`, and prints its wall time and the CPU time of everything it ran. In the switch, wake and scan benches the controller runs as its Yosys gate netlist in Icarus through d_cosim, so every analog block stays on transistors at 1 ns steps. The power-up benches keep the routed controller on transistors, and the macro's bench runs the whole macro from its extraction, controller included, at 0.1 ns steps (doc/failures.rst, failure 6). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges on the extracted leaves of the last sign-off run of signoff/akeno.toml, outside CI, and writes doc/crossings.rst. `make model-records` runs the model's transfer and noise from 1 Hz on the model cards of the last sign-off run and writes doc/model_records.rst, `make flow` runs the controller's flow alone, and `make wire-loads` prints the macro's wiring between the blocks from its extraction, for the wire loads of cells/akeno_core.spice and cells/akeno.spice. One bench at one corner runs with `signoff sim signoff/akeno.toml BENCH --corner CORNER`, or outside sign-off with `python3 tools/spice.py benches/BENCH.sp --corner CORNER`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | One block a file: akeno_clamp, akeno_mux, akeno_amp, akeno_bias, akeno_ls, and akeno_core and akeno above them |
-| layout | gdstk scripts of the five leaves on the kit's PCells with their shared steps (pcells.py), the rule script for LU.b and wide-metal spacing, and the picture script |
+| layout | gdstk scripts of the five leaves on the kit's PCells with their shared steps (pcells.py), the macro's script (akeno.py), the rule script for LU.b and wide-metal spacing, and the picture script |
 | rtl | The controller, akeno_ctrl.sv |
 | model | The Verilog-A model of the core, akeno.va |
-| flow | Yosys synthesis of the controller to sg13g2 cells for the benches, and the controller's OpenROAD flow (flow/run.py) with its configuration and SDC |
+| flow | Yosys synthesis of the controller to sg13g2 cells for the co-simulated benches, and the controller's OpenROAD flow (flow/run.py) with its configuration, SDC, power script, pin placement and the pin labels of its final GDS |
 | benches | ngspice decks of the sign-off rows, the controller's Icarus bench and its d_cosim wrapper, block-level decks in benches/block, and the model bench's decks in benches/model |
-| tools | gm/ID sweeps, amplifier sizing, the gate netlist writer, noise split, settling and scan measurements, the bench runner that finds devices by their nets and runs own corners, the crossings script, the model's fit and bench, and the datasheet's tables and plots |
+| tools | gm/ID sweeps, amplifier sizing, the gate netlist writer, the macro's schematic without wire loads and its wiring from the extraction, noise split, settling, scan and macro-bench measurements, the bench runner that finds devices by their nets and runs own corners, the crossings script, the model's fit and bench, and the datasheet's tables and plots |
 | tests | pytest known-answer tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| signoff | The configurations, the locked limits, the project's own limits of the clamp, bias and level shifter, and the pending list |
+| signoff | The configurations, the locked limits, the project's own limits of the clamp, bias, level shifter and macro, and the pending list |
 | doc | Datasheet (datasheet.rst with its generated tables), design review, design failures, corner crossings, and the plots and layout pictures in doc/plots |
