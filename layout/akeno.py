@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import json
 import sys
 
 sys.dont_write_bytecode = True
@@ -33,7 +32,6 @@ PAD_PIN = 5.0
 
 library = gdstk.Library("akeno", unit=1e-6, precision=1e-9)
 top = library.new_cell("akeno")
-wiring = {}
 
 
 def snap(value):
@@ -72,14 +70,12 @@ def via(low, high, x, y, width=0.0, height=0.0):
     levels = STACK[STACK.index(low):STACK.index(high) + 1]
     for lower, upper in zip(levels, levels[1:]):
         size, _, below, above = CUT_RULES[CUT[lower]]
-        inner = max(width, height, size)
         w, h = max(width, size), max(height, size)
         count += cuts(CUT[lower], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
         for metal, margin in ((lower, below), (upper, above)):
             pad_w = max(w + 2 * margin, SMALLEST[metal])
             pad_h = max(h + 2 * margin, SMALLEST[metal])
             box(metal, x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
-        del inner
     return count
 
 
@@ -132,17 +128,15 @@ class Placed:
         self.origin = origin
         self.x0, self.y0, self.x1, self.y1 = x, y, x + leaf.width, y + leaf.height
 
-    def point(self, x, y):
+    def local(self, x, y):
+        """A point given in the leaf's own coordinates, in the macro's."""
         return (self.origin[0] - x if self.mirror else self.origin[0] + x, self.origin[1] + y)
 
     def pin(self, name, index=0):
         """The metal under a port label as (layer, x0, y0, x1, y1) in the macro's coordinates."""
         layer, ((a, b), (c, d)) = self.leaf.pins[name][index]
-        (p, q), (r, s) = self.point(a, b), self.point(c, d)
+        (p, q), (r, s) = self.local(a, b), self.local(c, d)
         return layer, min(p, r), min(q, s), max(p, r), max(q, s)
-
-    def local(self, x, y):
-        return self.point(x, y)
 
 
 def main():
@@ -150,7 +144,7 @@ def main():
     parser.add_argument("--no-controller", action="store_true",
                         help="leave the controller out and label its lines, to check the core alone")
     arguments = parser.parse_args()
-    outline, supplies = build(arguments.no_controller)
+    outline = build(arguments.no_controller)
     if arguments.no_controller:
         top.name = "akeno_core"
     target = GDS / ("akeno_core_check.gds" if arguments.no_controller else "akeno.gds")
@@ -333,7 +327,7 @@ def build(no_controller):
     via(METAL3, METAL4, enable_x, track["pdb"])
 
     # supplies
-    supplies = supply(clamps, switches, buffer, shifters, reference, logic, right, row_y, top_y, amp_at)
+    supply(clamps, switches, buffer, shifters, reference, logic, right, row_y, top_y, amp_at)
 
     # controller or, without it, labels on the shifters' inputs
     inputs = {f"S{k}": shifters[f"ls{k}"].pin("A") for k in range(4)}
@@ -344,8 +338,7 @@ def build(no_controller):
     else:
         controller(logic, inputs, column_x1, top_y)
 
-    outline = (0.0, 0.0, right, top_y)
-    return outline, supplies
+    return 0.0, 0.0, right, top_y
 
 
 def supply(clamps, switches, buffer, shifters, reference, logic, right, row_y, top_y, amp_at):
@@ -354,7 +347,7 @@ def supply(clamps, switches, buffer, shifters, reference, logic, right, row_y, t
 
     def strap(name, y, x0, x1, width=3.0):
         box(TOPMETAL2, x0, y - width / 2, x1, y + width / 2)
-        straps.setdefault(name, []).append((y, x0, x1))
+        straps.setdefault(name, []).append((y, x0, x1, width))
 
     def column(x, y0, y1):
         box(TOPMETAL1, x - 0.82, y0, x + 0.82, y1)
@@ -443,10 +436,9 @@ def supply(clamps, switches, buffer, shifters, reference, logic, right, row_y, t
 
     # pins
     for name, pieces in straps.items():
-        for y, x0, x1 in pieces:
-            box(TOPMETAL2, x0, y - 1.5, x1, y + 1.5, datatype=PIN_TYPE)
+        for y, x0, x1, width in pieces:
+            box(TOPMETAL2, x0, y - width / 2, x1, y + width / 2, datatype=PIN_TYPE)
             top.add(gdstk.Label(name, ((x0 + x1) / 2, y), layer=TOPMETAL2, texttype=TEXT_TYPE))
-    return straps
 
 
 def logic_straps(logic):
@@ -461,7 +453,7 @@ def logic_straps(logic):
         names = {text.text for text in texts if shape.contain(text.origin)}
         if len(names) != 1 or not names <= {"VDD", "VSS"}:
             raise SystemExit(f"the controller's strap at x = {x0:.2f} um carries no single VDD or VSS label")
-        (a, b), (c, d) = logic.point(x0, y0), logic.point(x1, y1)
+        (a, b), (c, d) = logic.local(x0, y0), logic.local(x1, y1)
         strap = (names.pop(), (a + c) / 2, min(b, d), max(b, d))
         if strap not in found:
             found.append(strap)
