@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import netlist  # noqa: E402
+
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
 
 # net of the flat macro, the subcircuit and net that carries its estimate in cells/, and the leaf ports it joins
@@ -39,12 +43,10 @@ def farads(text):
 
 
 def subcircuit(text, name):
-    """Lines of one .subckt of a netlist, continuation lines joined."""
+    """Lines of one .subckt of a netlist as lists of words, continuation lines joined."""
     lines, inside = [], False
-    for line in re.sub(r"\n\+", " ", text).splitlines():
+    for line in netlist.logical_lines(text):
         words = line.split()
-        if not words:
-            continue
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
             inside = True
         elif words[0].lower() == ".ends" and inside:
@@ -90,10 +92,8 @@ def estimates(paths):
     found = {}
     for path in paths:
         name = None
-        for line in path.read_text().splitlines():
+        for line in netlist.logical_lines(path.read_text()):
             words = line.split()
-            if not words:
-                continue
             if words[0].lower() == ".subckt":
                 name = words[1]
             elif words[0].lower() == ".ends":
