@@ -47,7 +47,8 @@ $(ROUTED) &: rtl/akeno_ctrl.sv $(filter-out flow/integrate.py flow/abstract_cloc
 		cat build/flow/akeno_ctrl_routed.v; } > build/ctrl/akeno_ctrl_routed.v
 
 $(CONTROLLER): build/ctrl/akeno_ctrl_routed.v tools/gate_spice.py
-	$(PYTHON) tools/gate_spice.py build/ctrl/akeno_ctrl_routed.v -o $@ --supplies VDD VSS
+	$(PYTHON) tools/gate_spice.py build/ctrl/akeno_ctrl_routed.v -o $@ --supplies VDD VSS \
+		--ports "CLK RST_N EN SEL0 SEL1 PHASE S0 S1 S2 S3 PDB PH RDY"
 
 # Icarus prints 'sorry' for the ifnone paths of the kit's specify blocks and skips them
 $(COSIM): benches/akeno_ctrl_cosim.v build/ctrl/akeno_ctrl.v

@@ -7,11 +7,13 @@ module akeno_ctrl_cosim (
     input  EN,
     input  SEL0,
     input  SEL1,
+    input  PHASE,
     output S0,
     output S1,
     output S2,
     output S3,
     output PDB,
+    output PH,
     output RDY
 );
 
@@ -20,8 +22,10 @@ module akeno_ctrl_cosim (
         .RST_N(RST_N),
         .EN(EN),
         .SEL({SEL1, SEL0}),
+        .PHASE(PHASE),
         .S({S3, S2, S1, S0}),
         .PDB(PDB),
+        .PH(PH),
         .RDY(RDY)
     );
 

@@ -12,6 +12,7 @@ module akeno_tb;
     logic EN = 1'b0;
     logic SEL0 = 1'b0;
     logic SEL1 = 1'b0;
+    logic PHASE = 1'b0;
     wire RDY, OUT;
     wire [3:0] pads;
     wire bias;
@@ -31,6 +32,7 @@ module akeno_tb;
         .EN(EN),
         .SEL0(SEL0),
         .SEL1(SEL1),
+        .PHASE(PHASE),
         .RDY(RDY)
     );
 
@@ -86,19 +88,28 @@ module akeno_tb;
         else $display("%s: RDY rose %0d edges (%0.1f ns) after EN", what, count, $realtime - 5 - start);
     endtask
 
-    // the new select 5 ns after an edge, taken by the next one
-    task automatic check_select(input logic [1:0] channel, input string what);
+    // the new select or phase 5 ns after an edge, taken by the next one
+    task automatic check_change(input logic [1:0] channel, input logic phase, input string what);
         int count;
-        if (RDY !== 1'b1) fail({what, ", RDY not high before the select"});
+        if (RDY !== 1'b1) fail({what, ", RDY not high before the change"});
         select(channel);
-        #1 expect_ready(1'b0, {what, ", SEL pins changed"});
+        PHASE = phase;
+        #1 expect_ready(1'b0, {what, ", pins changed"});
         edge_after();
-        expect_ready(1'b0, {what, ", edge that takes the select"});
+        expect_ready(1'b0, {what, ", edge that takes the change"});
         edges_to_ready(2 * SETTLE_EDGES, count);
         if (count != SETTLE_EDGES)
-            fail($sformatf("%s, RDY rose %0d edges after the edge that took the select, not %0d", what, count,
+            fail($sformatf("%s, RDY rose %0d edges after the edge that took the change, not %0d", what, count,
                            SETTLE_EDGES));
-        else $display("%s: RDY rose %0d edges after the edge that took the select", what, count);
+        else $display("%s: RDY rose %0d edges after the edge that took the change", what, count);
+    endtask
+
+    task automatic check_select(input logic [1:0] channel, input string what);
+        check_change(channel, PHASE, what);
+    endtask
+
+    task automatic check_phase(input logic phase, input string what);
+        check_change({SEL1, SEL0}, phase, what);
     endtask
 
     task automatic check_disable(input realtime after_edge, input string what);
@@ -128,6 +139,12 @@ module akeno_tb;
         check_select(2'd3, "select 2 to 3");
         check_select(2'd0, "select 3 to 0");
         check_select(2'd1, "select 0 to 1");
+
+        // chopper phase changes, alone and with a select
+        check_phase(1'b1, "phase low to high");
+        check_phase(1'b0, "phase high to low");
+        check_change(2'd2, 1'b1, "select 1 to 2 with phase high");
+        check_phase(1'b0, "phase high to low on channel 2");
 
         // EN low between edges, early and late in the cycle
         check_disable(5.0, "EN low 5 ns after an edge");

@@ -9,7 +9,8 @@ xbrst rst_n rst_in dvdd avss sg13g2_buf_1
 xben en en_in dvdd avss sg13g2_buf_1
 xbsel0 sel0 sel0_in dvdd avss sg13g2_buf_1
 xbsel1 sel1 sel1_in dvdd avss sg13g2_buf_1
-xdut pad0 pad1 pad2 pad3 out ibias clk rst_n en sel0 sel1 rdy avdd avss dvdd_macro akeno
+xbphase phase phase_in dvdd avss sg13g2_buf_1
+xdut pad0 pad1 pad2 pad3 out ibias clk rst_n en sel0 sel1 phase rdy avdd avss dvdd_macro akeno
 
 * the macro's own DVDD current, apart from the input buffers on the same node
 vddmacro dvdd dvdd_macro 0
@@ -21,6 +22,7 @@ vrst rst_in avss pwl(0 0 100n 0 101n {dvdd})
 ven en_in avss pwl(0 0 150n 0 151n {dvdd})
 vsel0 sel0_in avss pwl(0 0 1300n 0 1301n {dvdd})
 vsel1 sel1_in avss 0
+vphase phase_in avss 0
 
 * the kit flip-flops stop ngspice with 'timestep too small' at clock edges unless the step stays
 * at most 0.1 ns (doc/failures.rst)

@@ -2,8 +2,9 @@ Akeno operating point at both ends of the input range
 .include ../cells/akeno_core.spice
 .include supplies_pads.inc
 .include select_ch0.inc
+.include phase.inc
 .param vp0=0.7 vp1=1.7 vp2=1.0 vp3=1.4 acvdd=0 acp0=0
-xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_core
+xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb ph avdd 0 dvdd akeno_core
 
 * 10 Tohm from every node to ground; without it the operating point failed at fs and -40 C with
 * every leaf extracted (doc/failures.rst, failure 8)
@@ -39,8 +40,8 @@ foreach level 0.7 1.7
     let gds = gds + @{$device}[gds]
   end
   let gain = gm/gds
-  let vsd1 = v(xcore.xopen.xamp.tail) - v(xcore.xopen.xamp.vm)
-  let vsd2 = v(xcore.xopen.xamp.tail) - v(xcore.xopen.xamp.out1)
+  let vsd1 = v(xcore.xopen.xamp.tail) - v(xcore.xopen.xamp.d1)
+  let vsd2 = v(xcore.xopen.xamp.tail) - v(xcore.xopen.xamp.d2)
   echo level $level pair $&pair tail $&tail stage2 $&stage2 vsd1 $&vsd1 vsd2 $&vsd2 m2_gm_gds $&gain
   let m1_vsat = min(m1_vsat, pair)
   let m5_vsat = min(m5_vsat, tail)

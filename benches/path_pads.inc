@@ -10,4 +10,5 @@ xbrst rst_n rst_in dvdd 0 sg13g2_buf_1
 xben en en_in dvdd 0 sg13g2_buf_1
 xbsel0 sel0 sel0_in dvdd 0 sg13g2_buf_1
 xbsel1 sel1 sel1_in dvdd 0 sg13g2_buf_1
-xdut pad0 pad1 pad2 pad3 out ibias clk rst_n en sel0 sel1 rdy avdd 0 dvdd akeno
+xbphase phase phase_in dvdd 0 sg13g2_buf_1
+xdut pad0 pad1 pad2 pad3 out ibias clk rst_n en sel0 sel1 phase rdy avdd 0 dvdd akeno

@@ -12,7 +12,8 @@ xbrst rst_n dvdd dvdd 0 sg13g2_buf_1
 xten en dvdd 0 sg13g2_tielo
 xtsel0 sel0 dvdd 0 sg13g2_tielo
 xtsel1 sel1 dvdd 0 sg13g2_tielo
-xdut pad0 pad1 pad2 pad3 out ibias clk rst_n en sel0 sel1 rdy avdd 0 dvdd akeno
+xtphase phase dvdd 0 sg13g2_tielo
+xdut pad0 pad1 pad2 pad3 out ibias clk rst_n en sel0 sel1 phase rdy avdd 0 dvdd akeno
 
 * reset re-reads the deck and drops what an option command in the control section set, so KLU
 * stands as a netlist option; the integration stays ngspice's default (trapezoidal), because gear

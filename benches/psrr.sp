@@ -2,11 +2,12 @@ Akeno rejection from the analog supply and from its ground
 .include ../cells/akeno_core.spice
 .include supplies_pads.inc
 .include select_ch0.inc
+.include phase.inc
 .param vp0=1.0 vp1=1.7 vp2=0.7 vp3=1.4 acvdd=1 acp0=0
 
 * pads, load and core supply stay on the board ground while AVSS carries the ripple
 vavss avss 0 dc 0 ac 0
-xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd avss dvdd akeno_core
+xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb ph avdd avss dvdd akeno_core
 
 .control
 set wr_singlescale

@@ -2,8 +2,9 @@ Akeno buffer loop gain by Tian's injection in the OUT to INN wire
 .include ../cells/akeno_core.spice
 .include supplies_pads.inc
 .include select_ch0.inc
+.include phase_open.inc
 .param vp0=0.7 vp1=1.7 vp2=1.0 vp3=1.4 acvdd=0 acp0=0
-xcore pad0 pad1 pad2 pad3 out fb ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_core_open
+xcore pad0 pad1 pad2 pad3 out fb ibias s0 s1 s2 s3 pdb ph avdd 0 dvdd akeno_core_open
 
 * probe: voltage source with + on the INN side, current injected there
 vprobe fb out dc 0 ac 1

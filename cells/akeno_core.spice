@@ -5,7 +5,7 @@
 .include akeno_bias.spice
 .include akeno_amp.spice
 
-.subckt akeno_core_open PAD0 PAD1 PAD2 PAD3 OUT FB IBIAS S0 S1 S2 S3 PDB AVDD AVSS DVDD
+.subckt akeno_core_open PAD0 PAD1 PAD2 PAD3 OUT FB IBIAS S0 S1 S2 S3 PDB PH AVDD AVSS DVDD
 
 * pads
 xclamp0 PAD0 in0 AVDD AVSS akeno_clamp
@@ -13,40 +13,43 @@ xclamp1 PAD1 in1 AVDD AVSS akeno_clamp
 xclamp2 PAD2 in2 AVDD AVSS akeno_clamp
 xclamp3 PAD3 in3 AVDD AVSS akeno_clamp
 
-* level shifters; the power-down copy gates the four channel copies
+* level shifters; the power-down copy gates the four channel copies and the chopper phase
 xlspd PDB AVDD pdb_a pd_a DVDD AVDD AVSS akeno_ls
 xls0 S0 pdb_a s0_a sb0_a DVDD AVDD AVSS akeno_ls
 xls1 S1 pdb_a s1_a sb1_a DVDD AVDD AVSS akeno_ls
 xls2 S2 pdb_a s2_a sb2_a DVDD AVDD AVSS akeno_ls
 xls3 S3 pdb_a s3_a sb3_a DVDD AVDD AVSS akeno_ls
+xlsph PH pdb_a ch_a chb_a DVDD AVDD AVSS akeno_ls
 
 * mux, bias and buffer
 xmux in0 in1 in2 in3 s0_a s1_a s2_a s3_a sb0_a sb1_a sb2_a sb3_a vin AVDD AVSS akeno_mux
 xbias IBIAS vbp pd_a pdb_a AVDD AVSS akeno_bias
-xamp vin FB OUT vbp pd_a AVDD AVSS akeno_amp
+xamp vin FB OUT vbp pd_a ch_a chb_a AVDD AVSS akeno_amp
 
 * top-level wiring from the macro's extraction, less what the leaves' own extractions hold
-* (make wire-loads on the layout of commit 3ee9480; tests/test_wire_loads.py holds them to the drawn macro)
-xw1 vin AVSS cparasitic c=14.6f
-xw2 FB AVSS cparasitic c=37.3f
-xw3 vbp AVSS cparasitic c=7.5f
-xw4 pd_a AVSS cparasitic c=51.6f
-xw5 pdb_a AVSS cparasitic c=40.0f
-xw6 s0_a AVSS cparasitic c=13.7f
-xw7 s1_a AVSS cparasitic c=13.0f
-xw8 s2_a AVSS cparasitic c=12.7f
-xw9 s3_a AVSS cparasitic c=14.0f
-xw10 sb0_a AVSS cparasitic c=14.2f
-xw11 sb1_a AVSS cparasitic c=13.2f
-xw12 sb2_a AVSS cparasitic c=13.6f
-xw13 sb3_a AVSS cparasitic c=12.9f
-xw14 in0 AVSS cparasitic c=6.9f
-xw15 in1 AVSS cparasitic c=5.0f
-xw16 in2 AVSS cparasitic c=6.5f
-xw17 in3 AVSS cparasitic c=13.1f
+* (make wire-loads on the macro as drawn with the chopper; tests/test_wire_loads.py holds them to the drawn macro)
+xw1 vin AVSS cparasitic c=26.6f
+xw2 FB AVSS cparasitic c=37.2f
+xw3 vbp AVSS cparasitic c=9.2f
+xw4 pd_a AVSS cparasitic c=56.8f
+xw5 pdb_a AVSS cparasitic c=52.0f
+xw6 ch_a AVSS cparasitic c=47.7f
+xw7 chb_a AVSS cparasitic c=38.0f
+xw8 s0_a AVSS cparasitic c=14.4f
+xw9 s1_a AVSS cparasitic c=13.6f
+xw10 s2_a AVSS cparasitic c=12.4f
+xw11 s3_a AVSS cparasitic c=13.6f
+xw12 sb0_a AVSS cparasitic c=14.5f
+xw13 sb1_a AVSS cparasitic c=12.9f
+xw14 sb2_a AVSS cparasitic c=14.0f
+xw15 sb3_a AVSS cparasitic c=13.6f
+xw16 in0 AVSS cparasitic c=8.3f
+xw17 in1 AVSS cparasitic c=6.5f
+xw18 in2 AVSS cparasitic c=3.4f
+xw19 in3 AVSS cparasitic c=10.7f
 .ends akeno_core_open
 
 * unity-gain buffer: OUT drives INN
-.subckt akeno_core PAD0 PAD1 PAD2 PAD3 OUT IBIAS S0 S1 S2 S3 PDB AVDD AVSS DVDD
-xopen PAD0 PAD1 PAD2 PAD3 OUT OUT IBIAS S0 S1 S2 S3 PDB AVDD AVSS DVDD akeno_core_open
+.subckt akeno_core PAD0 PAD1 PAD2 PAD3 OUT IBIAS S0 S1 S2 S3 PDB PH AVDD AVSS DVDD
+xopen PAD0 PAD1 PAD2 PAD3 OUT OUT IBIAS S0 S1 S2 S3 PDB PH AVDD AVSS DVDD akeno_core_open
 .ends akeno_core

@@ -142,3 +142,23 @@ Magic 8.3.629 read the macro's GDS with the kit's technology file and wrote its 
 ---------------------------------------------------------
 
 In the integration design the first power script laid TopMetal2 stripes along the macro's supply straps, to the die's edges. pdngen cut each stripe where it met a pin of the macro, same net included, so no stripe touched a strap and AVDD's pieces, tied to nothing, were dropped ('No shapes were created for net AVDD'). A macro grid whose TopMetal2 stripes lay on the straps made no shapes at all, and its TopMetal1 stripes were cut back to the span between the vias that they made, so a stripe with a single strap to reach vanished. The script now gives the chip TopMetal2 stripes of AVDD, DVDD and the ground across the macro between its AVSS and AVDD straps, where the macro has no capacitor, and a macro grid of TopMetal1 stripes in six columns that the LEF leaves free from the top of the macro to the bottom, each joining a chip stripe to a strap of its own net. The stock flow's final report stops on a supply pin left open ('Check connectivity failed on DVDD' in a trial without the DVDD columns), so a supply fault shows as a failed flow rather than an open pin in the integration bench.
+
+28. No operating point for some mismatch samples with the chopper
+-----------------------------------------------------------------
+
+With the chopper in the amplifier, three of the 30 offset samples at tt (seeds 7, 11 and 17, schematic leaves) stopped with 'Transient op failed, timestep too small', every node voltage NaN, where the amplifier without the chopper had solved all 30. While ngspice searches the operating point, the phase drivers can pass through their dead state, in which both switch sets are open and the pair's drains have no dc path. A 10 Tohm shunt on every node cured those three and lost seed 30 instead, so it was dropped. The benches now set nodesets on the four phase nets (pa, pan, pb, pbn) from the bench's phase parameter (benches/phase.inc, benches/phase_open.inc and the chop_residual deck), and all 30 samples solve in both phases. On the drawn amplifier the stability bench at ss_cold still found no operating point. In either phase one NOR gate of the drivers has both series PMOS off, so the node between them (pxa or pxb) is held by nothing, and the NOR outputs pa0 and pb0 now get nodesets as well.
+
+29. A microvolt residual read from six printed digits
+-----------------------------------------------------
+
+The first chop_residual deck kept its samples and operating points as ngspice variables set from printed values. A printed value keeps six significant digits, 1 uV of a 1 V output, so the residual came out in steps of a microvolt and one phase's error read exactly zero. The deck now takes every figure from the transient's plot by name, and the errors of the two phases agree to 1e-4 uV at tt.
+
+30. A run's parameter overridden by the deck's default
+------------------------------------------------------
+
+tools/device_bench.py wrote the run's header, with its parameters, above the deck, and ngspice keeps the last definition of a parameter, so the phase = 0 of benches/phase.inc overrode phase = 1 of a PHASE-high run of the op bench, and the rows would have judged phase a twice. The tool now repeats the header's parameters after the deck's own, as signoff does for a deck, and the op bench at ss_hot with phase = 1 gives M2's intrinsic gain as 941 against 1435 with phase = 0, because M2's drain then sits on the diode node.
+
+31. The model's offset with the wrong sign, and a phase term that lost the noise
+--------------------------------------------------------------------------------
+
+The fit takes vos from the transistors' output less input, but the model subtracted it at the input, so the model gave the transistors' dc error with the opposite sign. No row compares the two, and the error was found while fitting the phase term. The offset is now added at the input, like the noise source. The first phase term read the pin as the branch voltage V(PH, AVSS), and the model compiled by OpenVAF then lost its white noise (noise_err_db -10.2 at tt) and settled five times slower with the same card, even with vos_phase at zero. Written as V(PH) - V(AVSS) the model compiles correctly, and tests/test_model_fit.py compiles the model and checks its offset terms, phase step and noise against the card.

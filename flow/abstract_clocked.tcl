@@ -1,6 +1,7 @@
-# RDY is ready & (SEL == served), both flops, but write_timing_model gives RDY only its combinational
-# arcs from SEL[*] and drops the one from CLK. With timing through the SEL ports disabled the model
-# keeps the clocked path, and tools/views.py takes RDY's CLK arc from it and nothing else.
+# RDY is ready & (SEL == served) & (PHASE == phase served), all flops, but write_timing_model gives RDY
+# only its combinational arcs from SEL[*] and PHASE and drops the one from CLK. With timing through
+# those ports disabled the model keeps the clocked path, and tools/views.py takes RDY's CLK arc from
+# it and nothing else.
 # One corner a session: with two corners defined, write_timing_model -scene fast gave every output
 # arc the slow corner's intrinsic delay.
 define_corners $::env(AKENO_CORNER)
@@ -13,6 +14,6 @@ read_spef $::env(AKENO_SPEF)
 set_propagated_clock [all_clocks]
 set_clock_latency -source 0 [all_clocks]
 
-set_disable_timing [get_ports {SEL[*]}]
+set_disable_timing [get_ports {SEL[*] PHASE}]
 
 write_timing_model -scene $::env(AKENO_CORNER) $::env(AKENO_MODELS)/akeno_ctrl_clocked_$::env(AKENO_CORNER).lib

@@ -1,6 +1,6 @@
 # top edge left to right, left edge top to bottom, each set spread evenly over its edge
-set top_pins {CLK RST_N EN SEL[0] SEL[1] RDY}
-set left_pins {S[0] S[1] S[2] S[3] PDB}
+set top_pins {CLK RST_N EN SEL[0] SEL[1] PHASE RDY}
+set left_pins {S[0] S[1] S[2] S[3] PDB PH}
 
 set block [ord::get_db_block]
 set die [$block getDieArea]

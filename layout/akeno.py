@@ -26,7 +26,7 @@ PIN_TYPE, TEXT_TYPE = 2, 25
 
 WIRE = 0.3
 PITCH = 0.8
-CHANNEL = 15.0
+CHANNEL = 16.6
 GAP = 2.0
 PAD_PIN = 5.0
 
@@ -170,19 +170,19 @@ def build(no_controller):
     buffer = Placed(amp, amp_x, 0.0)
     switches = Placed(mux, mux_x, buffer.y1 - mux.height - 0.5)
     track = {name: buffer.y1 + 1.5 + k * 1.0
-             for k, name in enumerate(("shield0", "fb", "shield1", "vin", "shield2", "pd", "pdb", "ibias"))}
+             for k, name in enumerate(("shield0", "fb", "shield1", "vin", "shield2", "pd", "pdb", "ch", "chb", "ibias"))}
     row_y = track["ibias"] + 2.0
-    order = ("ls0", "ls1", "ls2", "ls3", "lspd")
+    order = ("ls0", "ls1", "ls2", "ls3", "lspd", "lsph")
     shifters = {name: Placed(shifter, mux_x, row_y + k * (shifter.height + 1.0), mirror=True)
                 for k, name in enumerate(order)}
     column_x1 = mux_x + shifter.width
     right = buffer.x1 + 6.0
     reference = Placed(bias, right - 2.0 - bias.width, row_y)
-    top_y = max(4 * clamp.height + 3 * GAP, shifters["lspd"].y1 + 2.0, reference.y1 + 2.0)
+    top_y = max(4 * clamp.height + 3 * GAP, shifters["lsph"].y1 + 2.0, reference.y1 + 2.0)
     logic = None
     if ctrl is not None:
         top_y = max(top_y, row_y + ctrl.height + 2.0)
-        logic = Placed(ctrl, column_x1 + 7.0 + 5 * PITCH, top_y - 2.0 - ctrl.height)
+        logic = Placed(ctrl, column_x1 + 7.0 + 6 * PITCH, top_y - 2.0 - ctrl.height)
 
     def amp_at(x, y):
         return buffer.local(x, y)
@@ -197,7 +197,7 @@ def build(no_controller):
     # channel between the clamps and the mux: one Metal3 column a net
     lane = clamp.width + 1.5
     lanes = {}
-    for name in [f"{kind}{k}" for k in range(4) for kind in ("in", "s", "sb")] + ["pdb", "pd"]:
+    for name in [f"{kind}{k}" for k in range(4) for kind in ("in", "s", "sb")] + ["pdb", "pd", "ch", "chb"]:
         lanes[name] = lane
         lane += PITCH
     if lane > mux_x - 1.4:
@@ -220,17 +220,20 @@ def build(no_controller):
         for pin, name in (("Y", f"s{k}"), ("YB", f"sb{k}")):
             _, x0, y0, x1, y1 = shifters[f"ls{k}"].pin(pin)
             to_lane(name, x0 + 0.2, (y0 + y1) / 2)
-    for pin, name in (("Y", "pdb"), ("YB", "pd")):
-        _, x0, y0, x1, y1 = shifters["lspd"].pin(pin)
-        to_lane(name, x0 + 0.2, (y0 + y1) / 2)
-        via(METAL3, METAL4, lanes[name], track[name])
-        reach[name].append(track[name])
+    for copy, pins in (("lspd", (("Y", "pdb"), ("YB", "pd"))), ("lsph", (("Y", "ch"), ("YB", "chb")))):
+        for pin, name in pins:
+            _, x0, y0, x1, y1 = shifters[copy].pin(pin)
+            to_lane(name, x0 + 0.2, (y0 + y1) / 2)
+            via(METAL3, METAL4, lanes[name], track[name])
+            reach[name].append(track[name])
     for name, points in reach.items():
         vwire(METAL3, lanes[name], min(points), max(points))
 
     # corridors right of the amplifier's second stage, and the bias's column of lines
     guard_x, fb_x, spine_x, pd_x = (amp_at(x, 0)[0] for x in (174.0, 176.0, 178.0, 180.0))
-    vin_drop, fb_drop, vbp_drop = (amp_at(x, 0)[0] for x in (45.0, 8.0, 160.0))
+    # VBP's bus is carried under the chopper's CH and CHB drops to a riser right of them, so the
+    # phase lines cross VBP there once and never on the tracks
+    vin_drop, fb_drop, vbp_drop = (amp_at(x, 0)[0] for x in (130.4, 4.0, 171.0))
     _, *vin_pin = switches.pin("VIN")
     vin_x = (vin_pin[0] + vin_pin[2]) / 2
     bias_x = reference.x0
@@ -277,8 +280,8 @@ def build(no_controller):
     vwire(METAL3, guard_x, out_y - 1.5, track["shield1"])
 
     # power-down to the amplifier: along its track, down the corridor, onto PD
-    pd_y = amp_at(0, -11.6)[1]
-    pd_pin = amp_at(134.0, -11.6)
+    pd_y = amp_at(0, -30.3)[1]
+    pd_pin = amp_at(134.0, -30.3)
     hwire(METAL4, track["pd"], lanes["pd"], pd_x)
     via(METAL3, METAL4, pd_x, track["pd"])
     vwire(METAL3, pd_x, pd_y, track["pd"])
@@ -307,19 +310,28 @@ def build(no_controller):
     hwire(METAL4, vbp_level, vbp_drop, bias_lines["vbp"])
     via(METAL3, METAL4, vbp_drop, vbp_level)
     vbp_bus = amp_at(0, 46.4)[1]
+    hwire(METAL2, vbp_bus, amp_at(167.0, 0)[0], vbp_drop, 0.5)
     vwire(METAL3, vbp_drop, vbp_bus, vbp_level)
     via(METAL2, METAL3, vbp_drop, vbp_bus)
+
+    # chopper phase: along the tracks, down onto CH and CHB at the amplifier's top edge
+    for pin, name in (("CH", "ch"), ("CHB", "chb")):
+        _, x0, y0, x1, y1 = buffer.pin(pin)
+        x = (x0 + x1) / 2
+        hwire(METAL4, track[name], lanes[name], x)
+        via(METAL3, METAL4, x, track[name])
+        vwire(METAL3, x, buffer.y1 - 0.3, track[name])
 
     # IBIAS: along its track to the right edge
     hwire(METAL4, track["ibias"], bias_lines["ibias"], right - WIRE / 2)
     via(METAL3, METAL4, right - 0.6, track["ibias"])
     label(METAL3, "IBIAS", right - 1.0, track["ibias"] - 0.5, right, track["ibias"] + 0.5)
 
-    # shifter enables: pdb to the four channel copies, AVDD to the power-down copy
+    # shifter enables: pdb to the four channel copies and the phase copy, AVDD to the power-down copy
     enable_x = column_x1 + 1.0
     enables = [track["pdb"]]
-    for k in range(4):
-        _, x0, y0, x1, y1 = shifters[f"ls{k}"].pin("EN")
+    for copy in ("ls0", "ls1", "ls2", "ls3", "lsph"):
+        _, x0, y0, x1, y1 = shifters[copy].pin("EN")
         hwire(METAL2, (y0 + y1) / 2, x1 - 0.2, enable_x)
         via(METAL2, METAL3, enable_x, (y0 + y1) / 2)
         enables.append((y0 + y1) / 2)
@@ -332,6 +344,7 @@ def build(no_controller):
     # controller or, without it, labels on the shifters' inputs
     inputs = {f"S{k}": shifters[f"ls{k}"].pin("A") for k in range(4)}
     inputs["PDB"] = shifters["lspd"].pin("A")
+    inputs["PH"] = shifters["lsph"].pin("A")
     if logic is None:
         for name, (layer, x0, y0, x1, y1) in inputs.items():
             label(METAL2, name, x1 - 1.0, y0, x1, y1)
@@ -352,7 +365,7 @@ def supply(clamps, switches, buffer, shifters, reference, logic, right, row_y, t
     def column(x, y0, y1):
         box(TOPMETAL1, x - 0.82, y0, x + 0.82, y1)
 
-    avss_low = amp_at(0, -11.3)[1]
+    avss_low = amp_at(0, -28.0)[1]
     avdd_y = amp_at(0, 49.7)[1]
     # the upper straps run between the level shifters' capacitors and within the controller's straps
     order = list(shifters.values())
@@ -373,7 +386,7 @@ def supply(clamps, switches, buffer, shifters, reference, logic, right, row_y, t
     for x in (20.0, 60.0, 100.0, 150.0):
         via(METAL1, TOPMETAL2, *amp_at(x, 49.7), 0.6, 0.4)
     for x in (20.0, 33.0, 67.0, 105.0, 116.0):
-        via(METAL1, TOPMETAL2, *amp_at(x, -11.3), 0.6, 0.4)
+        via(METAL1, TOPMETAL2, *amp_at(x, -28.0), 0.6, 0.4)
 
     # clamp column: one TopMetal1 column for each rail
     avss_x, avdd_x = clamps[0].x0 + 6.0, clamps[0].x1 - 6.0
@@ -393,20 +406,20 @@ def supply(clamps, switches, buffer, shifters, reference, logic, right, row_y, t
     for name, x in rails.items():
         for y in (8.0, 26.8, 45.6, 64.4):
             via(METAL1, TOPMETAL1, x, switches.local(0, y)[1], 0.4, 0.6)
-        column(x, switches.y0, switches.y1)
+        column(x, min(switches.y0, avss_low - 1.5), switches.y1)
     via(TOPMETAL1, TOPMETAL2, rails["AVSS"], avss_low)
     via(TOPMETAL1, TOPMETAL2, rails["AVDD"], avdd_y)
 
     # level shifters: AVSS, AVDD and DVDD columns
-    first, last = shifters["ls0"], shifters["lspd"]
+    first, last = shifters["ls0"], shifters["lsph"]
     points = {"AVSS": (59.0, 0.5), "AVDD": (22.0, 11.25), "DVDD": (0.25, 6.0)}
     for name, (x, y) in points.items():
         for placed in shifters.values():
             via(METAL1, TOPMETAL1, *placed.local(x, y), 0.3, 0.4)
     # the power-down copy's enable goes to AVDD beside its QB line, then across to the column
-    enable = last.local(24.5, 10.4)
+    enable = shifters["lspd"].local(24.5, 10.4)
     via(METAL2, TOPMETAL1, *enable, 0.3, 0.3)
-    box(TOPMETAL1, last.local(22.0, 0)[0], enable[1] - 0.82, enable[0], enable[1] + 0.82)
+    box(TOPMETAL1, shifters["lspd"].local(22.0, 0)[0], enable[1] - 0.82, enable[0], enable[1] + 0.82)
     avss_column = first.local(59.0, 0)[0]
     avdd_column = first.local(22.0, 0)[0]
     dvdd_column = first.local(0.25, 0)[0]
@@ -464,7 +477,7 @@ def logic_straps(logic):
 
 def controller(logic, inputs, column_x1, top_y):
     """The controller's inputs from the top edge, its outputs across to the level shifters."""
-    for name in ("CLK", "RST_N", "EN", "SEL0", "SEL1", "RDY"):
+    for name in ("CLK", "RST_N", "EN", "SEL0", "SEL1", "PHASE", "RDY"):
         _, x0, y0, x1, y1 = logic.pin(name)
         x = (x0 + x1) / 2
         vwire(METAL2, x, y1, top_y - 0.5, x1 - x0)
@@ -472,7 +485,7 @@ def controller(logic, inputs, column_x1, top_y):
         label(METAL3, name, x - 0.2, top_y - 1.0, x + 0.2, top_y)
 
     turn = logic.x0 - 1.0
-    for k, name in enumerate(("S0", "S1", "S2", "S3", "PDB")):
+    for k, name in enumerate(("S0", "S1", "S2", "S3", "PDB", "PH")):
         _, x0, y0, x1, y1 = logic.pin(name)
         y = (y0 + y1) / 2
         hwire(METAL3, y, turn, x0 + 0.1, y1 - y0)

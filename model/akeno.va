@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module akeno_model(PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD, AVSS, DVDD);
-    inout PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD, AVSS, DVDD;
-    electrical PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD, AVSS, DVDD;
+module akeno_model(PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, PH, AVDD, AVSS, DVDD);
+    inout PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, PH, AVDD, AVSS, DVDD;
+    electrical PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, PH, AVDD, AVSS, DVDD;
     electrical vin, noise_node, stage1, stage2, mirror, supply_gain;
 
     // pads and mux: clamp capacitance at each pad, then series and switch resistance into the buffer input
@@ -29,11 +29,13 @@ module akeno_model(PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD
     parameter real noise_flicker = 1e-12 from [0:inf);
     parameter real flicker_exponent = 1.0 from (0:3);
 
-    // dc error against the input: offset at vcentre and its first and second derivatives
+    // dc error, output less input: offset at vcentre and its first and second derivatives, and the
+    // chopped part of the offset, which is -vos_phase with PH low and +vos_phase with PH high
     parameter real vos = 0;
     parameter real vos_slope = 0;
     parameter real vos_curve = 0;
     parameter real vcentre = 1.0;
+    parameter real vos_phase = 0;
 
     // output against AVDD - AVSS: gain k_supply at dc, a zero and a pole
     parameter real k_supply = 1e-4 from [0:inf);
@@ -45,15 +47,19 @@ module akeno_model(PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD
     parameter real rbias = 70e3 from (0:inf);
     parameter real iactive = 250e-6 from [0:inf);
 
-    real on0, on1, on2, on3, enabled, error, drive, tau2, tau_pole, tau_zero, ctank, supply;
+    real on0, on1, on2, on3, enabled, phase_sign, offset, error, drive, tau2, tau_pole, tau_zero, ctank, supply;
 
     analog begin
-        // selects and enable as smooth functions of their voltages, so no event is needed
+        // selects, enable and chopper phase as smooth functions of their voltages, so no event is needed
         on0 = 0.5 * (1 + tanh((V(S0, AVSS) - 0.5 * V(DVDD, AVSS)) / select_width));
         on1 = 0.5 * (1 + tanh((V(S1, AVSS) - 0.5 * V(DVDD, AVSS)) / select_width));
         on2 = 0.5 * (1 + tanh((V(S2, AVSS) - 0.5 * V(DVDD, AVSS)) / select_width));
         on3 = 0.5 * (1 + tanh((V(S3, AVSS) - 0.5 * V(DVDD, AVSS)) / select_width));
         enabled = 0.5 * (1 + tanh((V(PDB, AVSS) - 0.5 * V(DVDD, AVSS)) / select_width));
+
+        // PH is read as V(PH) - V(AVSS), not as the branch V(PH, AVSS); with the branch in the offset,
+        // OpenVAF compiled a model that lost its white noise and settled five times slower
+        phase_sign = tanh((V(PH) - V(AVSS) - 0.5 * V(DVDD, AVSS)) / select_width);
 
         // pads through the selected switch
         I(PAD0, AVSS) <+ cpad * ddt(V(PAD0, AVSS));
@@ -73,8 +79,9 @@ module akeno_model(PAD0, PAD1, PAD2, PAD3, OUT, IBIAS, S0, S1, S2, S3, PDB, AVDD
 
         // first stage: a transconductance that slews, its mirror doublet, and an integrating node of 1 pF
         ctank = 1e-12;
-        error = V(vin) + V(noise_node) - V(stage2) - (vos + vos_slope * (V(vin) - vcentre)
-                + vos_curve * (V(vin) - vcentre) * (V(vin) - vcentre));
+        offset = vos + vos_phase * phase_sign + vos_slope * (V(vin) - vcentre)
+                 + vos_curve * (V(vin) - vcentre) * (V(vin) - vcentre);
+        error = V(vin) + V(noise_node) + offset - V(stage2);
         drive = tanh(2 * `M_PI * gbw * error / slew_rate);
         tau_pole = 1 / (2 * `M_PI * fdoublet_pole);
         tau_zero = 1 / (2 * `M_PI * fdoublet_zero);

@@ -8,8 +8,10 @@ module akeno_ctrl #(
     input  logic       RST_N,
     input  logic       EN,
     input  logic [1:0] SEL,
+    input  logic       PHASE,
     output logic [3:0] S,
     output logic       PDB,
+    output logic       PH,
     output logic       RDY
 );
 
@@ -36,7 +38,7 @@ module akeno_ctrl #(
         end
     end
 
-    logic wake, running, select_new;
+    logic wake, running, select_new, phase_new;
     assign wake = enable_meta & ~enable_sync;
     assign running = enable_sync;
 
@@ -61,6 +63,21 @@ module akeno_ctrl #(
         end
     end
 
+    // chopper phase
+    // It takes the common clear because the phase level shifter draws
+    // current from the analog supply while its input is high.
+    logic phase_served;
+
+    assign phase_new = running & (PHASE != phase_served);
+
+    always_ff @(posedge CLK or negedge clear_n) begin
+        if (!clear_n) begin
+            phase_served <= 1'b0;
+        end else if (wake || phase_new) begin
+            phase_served <= PHASE;
+        end
+    end
+
     // wake and settle counters
     logic [WAKE_WIDTH-1:0] wake_count;
     logic [SETTLE_WIDTH-1:0] settle_count;
@@ -82,7 +99,7 @@ module akeno_ctrl #(
     always_ff @(posedge CLK or negedge clear_n) begin
         if (!clear_n) begin
             settle_count <= '0;
-        end else if (wake || select_new) begin
+        end else if (wake || select_new || phase_new) begin
             settle_count <= SETTLE_WIDTH'(1);
         end else if (running && !settle_done) begin
             settle_count <= settle_count + 1'b1;
@@ -96,16 +113,17 @@ module akeno_ctrl #(
         if (!clear_n) begin
             ready <= 1'b0;
         end else begin
-            ready <= running & ~select_new & wake_done & settle_done;
+            ready <= running & ~select_new & ~phase_new & wake_done & settle_done;
         end
     end
 
-    // a converter that changes SEL at one edge and samples RDY from the next
-    // would otherwise read the old channel's RDY, because the new select is
-    // only taken at that next edge. RDY therefore drops as soon as the SEL
-    // pins differ from the channel being served.
-    assign RDY = ready & (SEL == served);
+    // a converter that changes SEL or PHASE at one edge and samples RDY from
+    // the next would otherwise read RDY of the old channel or phase, because
+    // the new value is only taken at that next edge. RDY therefore drops as
+    // soon as the pins differ from the channel and phase being served.
+    assign RDY = ready & (SEL == served) & (PHASE == phase_served);
     assign S = switches;
     assign PDB = enable_sync;
+    assign PH = phase_served;
 
 endmodule

@@ -6,9 +6,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 
-# every drawn block with the matched pairs whose centroids the datasheet gives as coincident
+# every drawn block with the matched pairs whose centroids must coincide
+# The chopper's switch pairs are mirror images, and the amplifier's script reflects one of each about
+# the pair's axis before it takes their offset.
 PAIRS = {
-    "akeno_amp": {"xm1/xm2", "xm3/xm4"},
+    "akeno_amp": {"xm1/xm2", "xm3/xm4", "xgp1/xgp2", "xgp3/xgp4", "xgn1/xgn2", "xgn3/xgn4",
+                  "xdn1/xdn2", "xdn3/xdn4", "xmn1/xmn2", "xmn3/xmn4"},
     "akeno_mux": set(),
     "akeno_clamp": set(),
     "akeno_bias": {"xmb1/xmb2"},

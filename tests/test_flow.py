@@ -205,7 +205,8 @@ def test_every_pin_shape_gets_its_port_label():
     assert names == ["CLK", "SEL0"]
 
 
-@pytest.mark.parametrize("name, port", [("S[0]", "S0"), ("SEL[1]", "SEL1"), ("RST_N", "RST_N"), ("PDB", "PDB")])
+@pytest.mark.parametrize("name, port", [("S[0]", "S0"), ("SEL[1]", "SEL1"), ("RST_N", "RST_N"), ("PDB", "PDB"),
+                                        ("PHASE", "PHASE"), ("PH", "PH")])
 def test_port_names(name, port):
     assert labels.port_name(name) == port
 
@@ -232,3 +233,40 @@ def test_two_top_cells_fail():
     layout.create_cell("stray")
     with pytest.raises(labels.LabelError, match="one top cell"):
         labels.relabel(layout, SMALL_PORTS)
+
+
+# pins against the RTL's ports
+
+def rtl_port_bits():
+    text = (ROOT / "rtl" / "akeno_ctrl.sv").read_text()
+    bits = []
+    for width, name in re.findall(r"(?m)^\s*(?:input|output)\s+logic\s+(?:\[(\d+):0\]\s+)?(\w+)", text):
+        bits += [f"{name}[{k}]" for k in range(int(width) + 1)] if width else [name]
+    return bits
+
+
+def placed_pins():
+    text = (ROOT / "flow" / "pins.tcl").read_text()
+    return {side: re.search(rf"(?m)^set {side}_pins \{{(.*)\}}$", text)[1].split() for side in ("top", "left")}
+
+
+def test_every_port_is_placed_once():
+    pins = placed_pins()
+    assert sorted(pins["top"] + pins["left"]) == sorted(rtl_port_bits())
+    assert "PHASE" in rtl_port_bits() and "PH" in rtl_port_bits()
+
+
+def test_phase_pins_sit_beside_their_neighbours():
+    pins = placed_pins()
+    assert pins["top"][-3:] == ["SEL[1]", "PHASE", "RDY"]
+    assert pins["left"][-2:] == ["PDB", "PH"]
+
+
+def test_labels_name_every_port():
+    assert sorted(labels.PORTS) == sorted([labels.port_name(bit) for bit in rtl_port_bits()] + ["VDD", "VSS"])
+
+
+def test_controller_spice_names_every_port():
+    ports = re.search(r'gate_spice\.py build/ctrl/akeno_ctrl_routed\.v[^\n]*\\\n\s*--ports "([^"]+)"',
+                      (ROOT / "Makefile").read_text())[1].split()
+    assert sorted(ports) == sorted(labels.port_name(bit) for bit in rtl_port_bits())

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 MACRO = ROOT / "build" / "gds" / "akeno.gds"
 MIM, METAL3, TOPMETAL1, TOPMETAL2 = 36, 30, 126, 134
-SIGNALS = {"PAD0", "PAD1", "PAD2", "PAD3", "OUT", "IBIAS", "CLK", "RST_N", "EN", "SEL0", "SEL1", "RDY"}
+SIGNALS = {"PAD0", "PAD1", "PAD2", "PAD3", "OUT", "IBIAS", "CLK", "RST_N", "EN", "SEL0", "SEL1", "PHASE", "RDY"}
 SUPPLIES = {"AVDD", "AVSS", "DVDD"}
 
 

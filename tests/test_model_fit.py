@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -117,6 +118,53 @@ def test_dc_error(order):
     assert (offset, slope, curve, centre) == pytest.approx((-60e-6, 18e-6, -4e-6, 1.0), rel=1e-6)
     with pytest.raises(FitError):
         model_fit.dc_error([0.7, 1.0], [0.0, 0.0])
+
+
+def test_chopped_dc_error():
+    levels = np.array([1.7, 0.7, 1.0])
+    fixed = -60e-6 + 18e-6 * (levels - 1.0) - 4e-6 * (levels - 1.0) ** 2
+    # the chopped part also drifts with the level, which the fit must leave out of the slope
+    chopped = 25e-6 + 3e-6 * (levels - 1.0)
+    offset, slope, curve, centre, phase = model_fit.chopped_dc_error(levels, fixed - chopped, fixed + chopped)
+    assert (offset, slope, curve, centre, phase) == pytest.approx((-60e-6, 18e-6, -4e-6, 1.0, 25e-6), rel=1e-6)
+    with pytest.raises(FitError):
+        model_fit.chopped_dc_error([0.7, 1.0, 1.7], [0.0, 0.0, 0.0], [0.0, 0.0])
+
+
+def test_dc_errors_of_both_phases():
+    log = "\n".join(f"dc_error_{level} ph {ph} = {error}" for level, ph, error in
+                    [(0.7, 1, "2.1E-05"), (0.7, 0, "-3.0E-05"), (1.7, 1, "1.0E-05"), (1.7, 0, "-4.5E-05"),
+                     (1.0, 1, "1.9E-05"), (1.0, 0, "-3.3E-05")])
+    levels, low, high = model_bench.dc_errors("Circuit: core\n" + log + "\niavdd = 0.00025\n")
+    assert levels == [0.7, 1.0, 1.7]
+    assert low == pytest.approx([-30e-6, -33e-6, -45e-6])
+    assert high == pytest.approx([21e-6, 19e-6, 10e-6])
+    assert model_bench.phase_step(log) == pytest.approx(52e-6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.dc_errors(log.replace("dc_error_1.0 ph 1", "dc_error_1.0 ph 0"))
+
+
+def test_model_follows_its_card(tmp_path, monkeypatch):
+    # a gain of 1e9 leaves the offset as the only dc error, so the card comes back from the model deck;
+    # the noise is checked too, because one form of the PH term made OpenVAF drop the white noise
+    osdi = tmp_path / "akeno.osdi"
+    done = subprocess.run(["openvaf", str(model_bench.SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    monkeypatch.setattr(model_bench, "OSDI", osdi)
+    parameters = {"a0": 1e9, "vos": -40e-6, "vos_slope": 12e-6, "vos_curve": -5e-6, "vos_phase": 25e-6,
+                  "noise_white": 1.2e-16, "noise_flicker": 5e-13, "flicker_exponent": 1.15}
+    corner = {"vdd": 3.3, "dvdd": 1.2, "temp": 27}
+    log = model_bench.behavioural(model_bench.DECKS / "model_ac.sp", model_bench.card(parameters, 3.3), tmp_path, corner)
+    levels, low, high = model_bench.dc_errors(log)
+    fitted = model_fit.chopped_dc_error(levels, low, high)
+    for value, name in zip(fitted, ("vos", "vos_slope", "vos_curve", "vcentre", "vos_phase")):
+        assert value == pytest.approx({**parameters, "vcentre": 1.0}[name], abs=0.01e-6)
+    assert model_bench.phase_step(log) == pytest.approx(50e-6, abs=0.01e-6)
+
+    frequency, density = model_bench.input_noise(tmp_path / "noise_model.raw")
+    for at in (100, 1e4, 1e6):
+        power = model_fit.noise_power((1.2e-16, 5e-13, 1.15), np.array([at]))[0]
+        assert model_fit.interpolate_log(frequency, density, at) == pytest.approx(math.sqrt(power), rel=0.02)
 
 
 def test_scan_error_counts_only_after_ready(tmp_path):

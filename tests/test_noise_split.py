@@ -298,3 +298,59 @@ def test_one_bad_run_of_several_fails(tmp_path):
     bad = tmp_path / "bad.raw"
     bad.write_text("Title: nothing\n")
     assert_failed(*run(good, bad, *GROUPS)[:2])
+
+
+# chopped low-frequency estimate
+
+ZETA3 = 1.2020569031595942
+
+
+def test_white_noise_passes_the_demodulation_unchanged():
+    frequency = decade_sweep(0.1, 1e7, 20)
+    assert noise_split.folded(frequency, np.full_like(frequency, 4e-16)) == pytest.approx(4e-16, rel=1e-12)
+
+
+def test_flicker_noise_folds_to_its_odd_harmonics():
+    # the sum over odd k of 8/(pi^2 k^2) K/(k f) is 7 zeta(3)/pi^2 K/f
+    frequency = decade_sweep(0.1, 1e7, 20)
+    density = 1e-12 / frequency
+    expected = 7 * ZETA3 / math.pi ** 2 * 1e-12 / noise_split.CHOP_RATE
+    assert noise_split.folded(frequency, density) == pytest.approx(expected, rel=1e-5)
+
+
+def test_band_power_of_flicker_and_white_noise():
+    frequency = decade_sweep(0.1, 1e7, 10)
+    assert noise_split.band_power(frequency, 1e-12 / frequency) == pytest.approx(1e-12 * math.log(100), rel=1e-12)
+    assert noise_split.band_power(frequency, np.full_like(frequency, 2e-16)) == pytest.approx(2e-16 * 9.9, rel=1e-12)
+
+
+def test_sweep_short_of_the_band_fails():
+    frequency = decade_sweep(10, 1e7, 10)
+    with pytest.raises(noise_split.NoiseSplitError):
+        noise_split.band_power(frequency, np.full_like(frequency, 1e-16))
+
+
+def test_chop_figures_of_a_known_amplifier(tmp_path):
+    # the pair's and mirror's flicker fold to the chopping rate; the white parts and the rest stay
+    frequency = decade_sweep(0.1, 1e7, 10)
+    path = write_raw(tmp_path / "noise.raw", frequency, amplifier())
+    code, stdout, _ = run(path, *GROUPS, "--chop", path)
+    assert code == 0
+    found = figures(stdout)
+    gain = 4.0
+    parts = {"moved": [(25e-14, 0.0), (12e-14, -1.15), (5e-14, 0.0), (30e-14, 0.0), (8e-14, -1.15), (3e-14, 0.0),
+                       (2e-14, -1.0), (2.5e-14, 0.0), (0.5e-14, -1.27)],
+             "kept": [(7e-14, 0.0), (1e-14, -1.0), (4e-14, 0.0)]}
+
+    def integral(power, slope):
+        if slope == -1.0:
+            return power * 1e4 * math.log(100)
+        return power * 1e4 ** -slope * (10 ** (slope + 1) - 0.1 ** (slope + 1)) / (slope + 1)
+
+    def fold(power, slope):
+        return sum(8 / (math.pi ** 2 * k ** 2) * power * (k * 5e3 / 1e4) ** slope for k in range(1, 2001, 2))
+
+    plain = sum(integral(*part) for part in parts["moved"] + parts["kept"]) / gain
+    chopped = (sum(integral(*part) for part in parts["kept"]) + 9.9 * sum(fold(*part) for part in parts["moved"])) / gain
+    assert found["lf_unchopped_uv"] == pytest.approx(math.sqrt(plain) * 1e6, rel=1e-4)
+    assert found["lf_chopped_uv"] == pytest.approx(math.sqrt(chopped) * 1e6, rel=1e-3)

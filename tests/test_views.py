@@ -142,7 +142,8 @@ def test_buses_types_and_internal_pins_are_gone():
 def test_sel_arcs_are_renamed_and_the_clock_arc_added():
     pins = pins_of(cell_of(macro()))
     rdy = arcs(pins["RDY"])
-    assert set(rdy) == {("SEL1", "combinational"), ("SEL0", "combinational"), ("CLK", "rising_edge")}
+    assert set(rdy) == {("SEL1", "combinational"), ("SEL0", "combinational"), ("PHASE", "combinational"),
+                        ("CLK", "rising_edge")}
     assert table(rdy["SEL0", "combinational"], "cell_rise") == [0.66, 1.13]
     assert table(rdy["CLK", "rising_edge"], "cell_rise") == [1.27, 1.74]
     assert table(rdy["CLK", "rising_edge"], "cell_fall") == [1.24, 1.64]
@@ -305,13 +306,14 @@ def test_built_pins_follow_the_table(libraries, corner):
         assert (pins[name].value("related_power_pin"), pins[name].value("related_ground_pin")) == (power, ground)
     assert {pin.name: pin.value("pg_type") for pin in cell.groups("pg_pin")} == \
         {name: views.PG_TYPES[use] for name, _, use, *_ in PINS if name in SUPPLIES}
-    assert float(cell.value("area")) == pytest.approx(315.5 * 242.0)
+    assert float(cell.value("area")) == pytest.approx(317.1 * 259.24)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_built_rdy_has_clock_and_select_arcs(libraries, corner):
     rdy = arcs(pins_of(cell_of(libraries[corner]))["RDY"])
-    assert set(rdy) == {("CLK", "rising_edge"), ("SEL0", "combinational"), ("SEL1", "combinational")}
+    assert set(rdy) == {("CLK", "rising_edge"), ("SEL0", "combinational"), ("SEL1", "combinational"),
+                        ("PHASE", "combinational")}
 
 
 def test_fast_delays_are_well_below_slow_ones(libraries):
@@ -359,4 +361,4 @@ def test_rtl_bench_passes(tmp_path):
     checks = re.findall(r"(?m)^checks = (\d+)$", output)
     assert len(checks) == 1 and int(checks[0]) > 0, output[-3000:]
     assert len(re.findall(r"RDY rose 42 edges \(2095\.0 ns\) after EN", output)) == 2
-    assert len(re.findall(r"RDY rose 19 edges after the edge that took the select", output)) == 4
+    assert len(re.findall(r"RDY rose 19 edges after the edge that took the change", output)) == 8

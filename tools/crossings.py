@@ -58,8 +58,8 @@ CHECKS = {
 DECKS = {"ls_delay": "benches/block/ls_delay.sp", "mux_ron": "benches/block/mux_ron.sp",
          "clamp_leak": "benches/block/clamp_leak.sp", "op": "benches/op.sp",
          "stability": "benches/stability.sp", "noise": "benches/noise.sp"}
-OP_GROUPS = [("m1", "g:inn"), ("m2", "g:inp"), ("m5", "g:vbp+n:tail"), ("m6", "g:out1+n:out")]
-NOISE_GROUPS = {"pair": ["g:inp", "g:inn"], "mirror": ["n:s3", "n:s4"]}
+OP_GROUPS = [("m1", "g:g1"), ("m2", "g:g2"), ("m5", "g:vbp+n:tail"), ("m6", "g:out1+n:out")]
+NOISE_GROUPS = {"pair": ["g:g1", "g:g2"], "mirror": ["n:s3", "n:s4"], "chopper": ["g:pa", "g:pan", "g:pb", "g:pbn"]}
 
 # 10 Tohm from every node to ground; without it the operating point of the stability bench
 # failed at fs, -40 C and a 1.7 V input (doc/failures.rst, failure 8)

@@ -291,10 +291,11 @@ def pieces(text, cell, path, rule):
 
 
 def noise_groups(folder, post):
-    """Raw files and the budget groups of a noise run folder: the post line's pair and mirror, the rest by nets."""
+    """Raw files and the budget groups of a noise run folder: the post line's groups, the rest by nets."""
     files, groups, option = noise_split.from_command(post, folder)
-    if set(groups) != {"pair", "mirror"}:
-        raise DatasheetError(f"the noise bench's post line gives groups {sorted(groups)}, not pair and mirror")
+    if set(groups) - {"chopper"} != {"pair", "mirror"}:
+        raise DatasheetError(f"the noise bench's post line gives groups {sorted(groups)}, not pair and mirror "
+                             f"(and the chopper)")
     cell, _, amp = (option or "").partition("=")
     if cell != "akeno_amp":
         raise DatasheetError(f"the noise bench's post line finds its groups in {cell}, not akeno_amp")
@@ -309,12 +310,15 @@ def noise_groups(folder, post):
         raise DatasheetError(f"akeno_core_open holds {len(muxes)} instances of akeno_mux, not one")
     paths["akeno_mux"] = f"{core}.{muxes[0]}"
 
-    taken = set(groups["pair"]) | set(groups["mirror"])
+    taken = set().union(*groups.values())
     transistors = pieces(text, "akeno_amp", amp, "g:vm") & set(groups["mirror"])
     parts = {"pair": groups["pair"]}
     labels = {"mirror_transistors": ("M3, M4, mirror", "mirror"), "mirror_resistors": ("R3, R4, mirror degeneration", "mirror")}
     parts["mirror_transistors"] = sorted(transistors)
     parts["mirror_resistors"] = sorted(set(groups["mirror"]) - transistors)
+    if "chopper" in groups:
+        parts["chopper"] = groups["chopper"]
+        labels["chopper"] = ("chopper switches and their drivers", "rest")
     for index, (cell, rules, label) in enumerate(REST):
         found = set().union(*(pieces(text, cell, paths[cell], rule) for rule in rules)) - taken
         if not found:

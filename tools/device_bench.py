@@ -54,11 +54,29 @@ def assemble(deck, header, cells=None, lists=()):
     title, _, rest = body.partition("\n")
     if not re.search(r"(?m)^\.control", rest):
         raise netlist.NetlistError(f"{deck} has no control section")
+    block = "".join(line + "\n" for line in header_params(header))
     if lists:
-        block = ".control\n" + "\n".join(lists) + "\n.endc\n"
+        block += ".control\n" + "\n".join(lists) + "\n.endc\n"
+    if block:
         rest = re.sub(r"(?m)^\.control", lambda _: block + ".control", rest, count=1)
     include = f".include {cells}\n" if cells else ""
     return f"{title}\n{header}{include}{rest}"
+
+
+def header_params(header):
+    """The header's .param lines, read through its includes, to repeat after the deck's own defaults.
+
+    ngspice keeps the last definition of a parameter, and a deck's default (such as phase = 0 in
+    benches/phase.inc) comes after the header, so the run's parameters are written again below it.
+    """
+    lines = []
+    for line in header.splitlines():
+        included = re.match(r"(?i)\s*\.include\s+(\S+)", line)
+        if included:
+            lines += header_params(Path(included[1]).read_text())
+        elif re.match(r"(?i)\s*\.param\s", line):
+            lines.append(line.strip())
+    return lines
 
 
 def parse_case(text):

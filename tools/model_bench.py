@@ -9,7 +9,9 @@ schematic. Noise is fitted below 300 Hz and above 50 kHz, and supply gain away f
 1 MHz, so the figures at those frequencies are predictions of the model, not fitted points. The slew
 rate and the doublet come from the 1.7 V to 0.7 V switch, so the settling of the 0.7 V to 1.7 V switch,
 on which the model is judged, is a prediction too. The four-channel scan of 200 us (worst_err_mv)
-runs on the same fit, in the same run folder.
+runs on the same fit, in the same run folder. The phase step of the model comes from the operating
+points that set vos_phase, so phase_step_err_uv checks the model's PH pin and the offset's sign, not
+the fit.
 """
 import argparse
 import math
@@ -59,7 +61,8 @@ RECORDS = {
                                                 "(core_step.sp, step_down_transistor.txt, step_small_transistor.txt)",
     "noise_white, noise_flicker, flicker_exponent": "input-referred noise from 50 to 300 Hz and 50 to 300 kHz (core_ac.sp, noise_transistor.raw)",
     "k_supply, fz_supply, fp_supply": "AVDD to OUT gain from 10 Hz to 3 kHz, 30 to 300 kHz and 3 to 10 MHz (core_ac.sp, supply_transistor.txt)",
-    "vos, vos_slope, vos_curve, vcentre": "dc error at 0.7, 1.0 and 1.7 V (core_ac.sp)",
+    "vos, vos_slope, vos_curve, vcentre": "dc error at 0.7, 1.0 and 1.7 V, the mean of PH low and PH high (core_ac.sp)",
+    "vos_phase": "half the dc error with PH high less that with PH low at 1.0 V (core_ac.sp)",
     "iactive": "AVDD current at a 1.0 V input (core_ac.sp)",
 }
 
@@ -84,10 +87,19 @@ def behavioural(deck, card, folder, corner):
 
 
 def dc_errors(log):
-    found = re.findall(r"(?m)^dc_error_([\d.]+) = (\S+)", log)
-    if len(found) != 3:
-        raise BenchError(f"expected three dc errors, found {len(found)}")
-    return [float(level) for level, _ in found], [float(error) for _, error in found]
+    """Input levels in rising order, and the dc error at each with PH low and with PH high."""
+    found = {(float(level), int(ph)): float(error)
+             for level, ph, error in re.findall(r"(?m)^dc_error_([\d.]+) ph ([01]) = (\S+)", log)}
+    levels = sorted({level for level, _ in found})
+    if len(levels) != 3 or len(found) != 6:
+        raise BenchError(f"expected dc errors at three levels in both phases, found {len(found)}")
+    return levels, [found[level, 0] for level in levels], [found[level, 1] for level in levels]
+
+
+def phase_step(log):
+    """Output change (V) from PH low to PH high at the middle level, 1.0 V, where the input stays put."""
+    levels, low, high = dc_errors(log)
+    return high[1] - low[1]
 
 
 def input_noise(path):
@@ -136,8 +148,8 @@ def fit(folder, log_ac, log_mux):
     if not 0 < unselected < selected:
         raise BenchError(f"pad capacitances {selected:.3g} F selected and {unselected:.3g} F open are not ordered")
 
-    levels, errors = dc_errors(log_ac)
-    vos, vos_slope, vos_curve, vcentre = model_fit.dc_error(levels, errors)
+    levels, low, high = dc_errors(log_ac)
+    vos, vos_slope, vos_curve, vcentre, vos_phase = model_fit.chopped_dc_error(levels, low, high)
 
     time, out = step_record(folder / "step_down_transistor.txt")
     slew = model_fit.slew_rate(time, -out, -1.5, -0.9)
@@ -148,7 +160,7 @@ def fit(folder, log_ac, log_mux):
     return {"cpad": unselected, "ron": ron, "cin": selected - unselected, "a0": a0, "gbw": gbw, "fp2": fp2, "slew_rate": slew,
             "fdoublet_pole": doublet_pole, "fdoublet_zero": doublet_zero, "noise_white": white,
             "noise_flicker": flicker, "flicker_exponent": exponent, "vos": vos, "vos_slope": vos_slope,
-            "vos_curve": vos_curve, "vcentre": vcentre, "k_supply": k_supply, "fz_supply": fz_supply,
+            "vos_curve": vos_curve, "vcentre": vcentre, "vos_phase": vos_phase, "k_supply": k_supply, "fz_supply": fz_supply,
             "fp_supply": fp_supply, "iactive": current}
 
 
@@ -244,6 +256,10 @@ def compare(folder, parameters):
     figures["transistor_settle_ns"] = settling["transistor"]
     figures["model_settle_ns"] = settling["model"]
     figures["settle_err_pct"] = 100 * (settling["model"] / settling["transistor"] - 1)
+
+    for view, deck in (("transistor", "core_ac"), ("model", "model_ac")):
+        figures[f"phase_step_{view}_uv"] = phase_step((folder / f"{deck}.log").read_text()) * 1e6
+    figures["phase_step_err_uv"] = figures["phase_step_model_uv"] - figures["phase_step_transistor_uv"]
     return figures
 
 
@@ -294,9 +310,9 @@ def main(argv=None):
         cells = os.environ["SIGNOFF_NETLIST"]
 
         found = netlist.devices(Path(cells).read_text(), "akeno_amp")
-        fingers = [device for device in found if device.model in netlist.MOS and device.gate in ("inp", "inn")]
+        fingers = [device for device in found if device.model in netlist.MOS and device.gate in ("g1", "g2")]
         if not fingers:
-            raise BenchError("no transistor of akeno_amp has its gate on inp or inn")
+            raise BenchError("no transistor of akeno_amp has its gate on g1 or g2")
 
         parameters = fitted(corner, folder, header, cells)
         model_card = card(parameters, corner["vdd"])

@@ -157,3 +157,12 @@ def dc_error(levels, errors):
     curve, slope, offset = np.polyfit(x - x[1], y, 2)
     return float(offset), float(slope), float(curve), float(x[1])
 
+
+def chopped_dc_error(levels, low, high):
+    """dc_error of the mean of the two chopper phases, and half the error with PH high less that with
+    PH low at the middle level, the offset whose sign follows PH."""
+    if not len(levels) == len(low) == len(high) == 3:
+        raise FitError("the dc error needs three levels in both phases")
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    middle = int(np.argsort(levels)[1])
+    return (*dc_error(levels, (low + high) / 2), float(high[middle] - low[middle]) / 2)

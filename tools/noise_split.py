@@ -24,6 +24,10 @@ FLICKER = (-1.6, -0.6)
 NEGLIGIBLE = 1e-4
 BALANCE = 0.01
 SUMMARY = ("frequency", "onoise_spectrum", "inoise_spectrum")
+# a converter that alternates PHASE every 100 us conversion; the pair and the mirror are chopped
+CHOP_RATE = 5e3
+BAND = (0.1, 10.0)
+CHOPPED = ("pair", "mirror")
 
 
 class NoiseSplitError(ValueError):
@@ -263,6 +267,52 @@ def spectra(names, values, groups):
     return found["frequency"], parts
 
 
+def folded(frequency, power, rate=CHOP_RATE):
+    """Baseband density of a source chopped by a square wave of `rate`, demodulated and averaged.
+
+    The source's density at each odd harmonic k of the rate comes down with the weight
+    8/(pi^2 k^2); the weights of the harmonics beyond the sweep fall on its last point.
+    """
+    harmonics = np.arange(1, int(frequency[-1] // rate) + 1, 2)
+    if harmonics.size == 0 or rate * harmonics[0] < frequency[0]:
+        raise NoiseSplitError(f"the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz) does not reach {rate:g} Hz")
+    weights = 8 / (math.pi ** 2 * harmonics.astype(float) ** 2)
+    floor = np.maximum(power, np.max(power) * 1e-30)
+    at_harmonics = np.exp(np.interp(np.log(rate * harmonics), np.log(frequency), np.log(floor)))
+    return float(np.sum(weights * at_harmonics) + (1 - np.sum(weights)) * power[-1])
+
+
+def band_power(frequency, power, band=BAND):
+    """Integral of a density over `band`, taken as a power law between swept points."""
+    low, high = band
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise NoiseSplitError(f"the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz) does not cover {low:g} to {high:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate(([low], frequency[inside], [high]))
+    floor = np.maximum(power, np.max(power) * 1e-30)
+    density = np.exp(np.interp(np.log(points), np.log(frequency), np.log(floor)))
+    total = 0.0
+    for (f1, s1), (f2, s2) in zip(zip(points, density), zip(points[1:], density[1:])):
+        exponent = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(exponent + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return total
+
+
+def low_frequency(names, values, groups, chopped=CHOPPED):
+    """Input-referred rms noise in uV over the band, as it is and with the chopped groups demodulated."""
+    frequency, parts = spectra(names, values, groups)
+    plain = sum(parts.values())
+    kept = sum((power for part, power in parts.items() if not part.startswith(chopped)), np.zeros_like(frequency))
+    moved = sum(folded(frequency, power) for part, power in parts.items() if part.startswith(chopped))
+    width = BAND[1] - BAND[0]
+    return {"lf_unchopped_uv": math.sqrt(band_power(frequency, plain)) * 1e6,
+            "lf_chopped_uv": math.sqrt(band_power(frequency, kept + moved) if np.any(kept > 0)
+                                       else moved * width) * 1e6}
+
+
 def table(names, values, points=(10, 1e2, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8)):
     """Lines listing every vector's output power at the swept points nearest `points`, and its slope at 10 kHz."""
     frequency = _spectra(names, values)
@@ -331,6 +381,8 @@ def parser():
     found.add_argument("--netlist", action="append", default=[],
                        help="file of the run's netlist, repeated (e.g. run.sp and $SIGNOFF_NETLIST); one must define the "
                             "--cell subcircuit. A relative name is read from $SIGNOFF_DIR when that is set")
+    found.add_argument("--chop", metavar="FILE",
+                       help="also print the 0.1 to 10 Hz noise of FILE as it is and with the pair and mirror chopped")
     found.add_argument("--list", action="store_true",
                        help="print every vector's power at each decade and its slope at 10 kHz instead")
     return found
@@ -414,6 +466,8 @@ def main(argv=None):
             shown = ", ".join(f"{key} {value:.4g}" for key, value in one.items() if key != "notes")
             print(f"noise_split: {name}: {shown}", file=sys.stderr)
         result = worst(results)
+        if arguments.chop:
+            result.update(low_frequency(*read_raw(in_run_folder(arguments.chop)), groups))
     except (NoiseSplitError, netlist.NetlistError) as problem:
         print(f"noise_split: {problem}", file=sys.stderr)
         return 1

@@ -22,7 +22,8 @@ OUTPUT = "doc/plots"
 SIZE = (6, 4)
 DPI = 100
 LEVEL = "1.0"
-PARTS = [("pair_channel", "pair channel"), ("pair_flicker", "pair flicker"), ("mirror", "mirror"), ("other", "rest")]
+PARTS = [("pair_channel", "pair channel"), ("pair_flicker", "pair flicker"), ("mirror", "mirror"), ("chopper", "chopper"),
+         ("other", "rest")]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 
 
@@ -85,6 +86,8 @@ def noise(run, config, label, output):
     plot, (axis,) = figure()
     axis.loglog(frequency, total * 1e9, color="black", label="total")
     for key, name in PARTS:
+        if key == "chopper" and "chopper" not in groups:
+            continue
         if key not in parts:
             raise PlotError(f"the noise split gives no part {key}")
         axis.loglog(frequency, np.sqrt(parts[key]) * 1e9, label=name)

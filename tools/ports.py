@@ -13,6 +13,7 @@ PINS = [
     ("EN", "INPUT", "SIGNAL", "DVDD", "AVSS"),
     ("SEL0", "INPUT", "SIGNAL", "DVDD", "AVSS"),
     ("SEL1", "INPUT", "SIGNAL", "DVDD", "AVSS"),
+    ("PHASE", "INPUT", "SIGNAL", "DVDD", "AVSS"),
     ("RDY", "OUTPUT", "SIGNAL", "DVDD", "AVSS"),
     ("AVDD", "INOUT", "POWER", None, None),
     ("DVDD", "INOUT", "POWER", None, None),
@@ -23,5 +24,6 @@ SUPPLIES = {name for name, _, use, _, _ in PINS if use in ("POWER", "GROUND")}
 ANALOG = [name for name, _, use, _, _ in PINS if use == "ANALOG"]
 
 # the controller's ports that reach a macro pin, and the internal ones that end at the level shifters
-CONTROLLER = {"CLK": "CLK", "RST_N": "RST_N", "EN": "EN", "SEL[0]": "SEL0", "SEL[1]": "SEL1", "RDY": "RDY"}
-INTERNAL = ["S[0]", "S[1]", "S[2]", "S[3]", "PDB", "VDD", "VSS"]
+CONTROLLER = {"CLK": "CLK", "RST_N": "RST_N", "EN": "EN", "SEL[0]": "SEL0", "SEL[1]": "SEL1", "PHASE": "PHASE",
+              "RDY": "RDY"}
+INTERNAL = ["S[0]", "S[1]", "S[2]", "S[3]", "PDB", "PH", "VDD", "VSS"]

@@ -19,12 +19,15 @@ NETS = {
     "OUT": ("akeno_core_open", "FB", [("akeno_amp", "OUT"), ("akeno_amp", "INN")]),
     "xcore_xopen_vbp": ("akeno_core_open", "vbp", [("akeno_bias", "VBP"), ("akeno_amp", "VBP")]),
     "xcore_xopen_pd_a": ("akeno_core_open", "pd_a", [("akeno_ls", "YB"), ("akeno_amp", "PD"), ("akeno_bias", "PD")]),
-    "xcore_xopen_pdb_a": ("akeno_core_open", "pdb_a", [("akeno_ls", "Y"), ("akeno_bias", "PDB")] + [("akeno_ls", "EN")] * 4),
+    "xcore_xopen_pdb_a": ("akeno_core_open", "pdb_a", [("akeno_ls", "Y"), ("akeno_bias", "PDB")] + [("akeno_ls", "EN")] * 5),
+    "xcore_xopen_ch_a": ("akeno_core_open", "ch_a", [("akeno_ls", "Y"), ("akeno_amp", "CH")]),
+    "xcore_xopen_chb_a": ("akeno_core_open", "chb_a", [("akeno_ls", "YB"), ("akeno_amp", "CHB")]),
     **{f"xcore_xopen_s{k}_a": ("akeno_core_open", f"s{k}_a", [("akeno_ls", "Y"), ("akeno_mux", f"S{k}")]) for k in range(4)},
     **{f"xcore_xopen_sb{k}_a": ("akeno_core_open", f"sb{k}_a", [("akeno_ls", "YB"), ("akeno_mux", f"SB{k}")]) for k in range(4)},
     **{f"xcore_xopen_in{k}": ("akeno_core_open", f"in{k}", [("akeno_clamp", "IN"), ("akeno_mux", f"IN{k}")]) for k in range(4)},
     **{f"s{k}": ("akeno", f"s{k}", [("akeno_ls", "A")]) for k in range(4)},
     "pdb": ("akeno", "pdb", [("akeno_ls", "A")]),
+    "ph": ("akeno", "ph", [("akeno_ls", "A")]),
 }
 
 

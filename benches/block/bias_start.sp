@@ -22,7 +22,7 @@ xbias ibias vbp pd pdb avdd 0 akeno_bias
 vavdd_amp avdd_amp 0 {vdd}
 vin src 0 1.0
 rin src inp 1k
-xamp inp out out vbp pd avdd_amp 0 akeno_amp
+xamp inp out out vbp pd 0 avdd_amp avdd_amp 0 akeno_amp
 cload out 0 4p
 
 .option method=gear reltol=1e-4

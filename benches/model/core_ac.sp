@@ -3,9 +3,10 @@ Akeno core small-signal curves for the behavioural model fit
 .param vp0=1.0 vp1=1.7 vp2=0.7 vp3=1.4
 
 .include ac_sources.inc
+.include ../phase_open.inc
 
 * loop probe in the OUT to INN wire, shorted at dc
-xcore pad0 pad1 pad2 pad3 out fb ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_core_open
+xcore pad0 pad1 pad2 pad3 out fb ibias s0 s1 s2 s3 pdb ph avdd 0 dvdd akeno_core_open
 vprobe fb out dc 0 ac 0
 iprobe 0 fb dc 0 ac 0
 
@@ -14,20 +15,21 @@ set filetype=ascii
 set wr_singlescale
 set wr_vecnames
 
-* dc error at both ends of the input range and at mid-range
-foreach level 0.7 1.0 1.7
+* dc error at both ends of the input range and at mid-range, with PH high and then low; the last
+* point, 1.0 V with PH low, gives the supply current and stays set for the runs below
+foreach level 0.7 1.7 1.0
   alterparam vp0 = $level
-  reset
-  op
-  let error = v(out) - v(pad0)
-  echo dc_error_$level = $&error
-  destroy all
+  foreach ph 1 0
+    alterparam phase = $ph
+    reset
+    op
+    let error = v(out) - v(pad0)
+    echo dc_error_$level ph $ph = $&error
+  end
 end
-alterparam vp0 = 1.0
-reset
-op
 let iavdd = -i(vavdd)
 echo iavdd = $&iavdd
+destroy all
 
 * input-referred noise from the pad
 noise v(out) vsrc0 dec 10 10 10meg 1

@@ -1,7 +1,8 @@
 Akeno core channel switch from a 0.7 V pad to a 1.7 V pad for the behavioural model fit
 .include ../../cells/akeno_core.spice
 .include step_sources.inc
-xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_core
+.include ../phase.inc
+xcore pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb ph avdd 0 dvdd akeno_core
 
 * reset re-reads the deck and drops what an option command in the control section set, so the
 * later switches keep gear and the tighter tolerance only as netlist options

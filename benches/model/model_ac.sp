@@ -1,23 +1,25 @@
 Akeno behavioural model small-signal curves
 .param vp0=1.0 vp1=1.7 vp2=0.7 vp3=1.4
 .include ac_sources.inc
-nmodel pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_fit
+.include phase_source.inc
+nmodel pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb ph avdd 0 dvdd akeno_fit
 
 .control
 set filetype=ascii
 set wr_singlescale
 set wr_vecnames
 
-foreach level 0.7 1.0 1.7
+foreach level 0.7 1.7 1.0
   alterparam vp0 = $level
-  reset
-  op
-  let error = v(out) - v(pad0)
-  echo dc_error_$level = $&error
-  destroy all
+  foreach ph 1 0
+    alterparam phase = $ph
+    reset
+    op
+    let error = v(out) - v(pad0)
+    echo dc_error_$level ph $ph = $&error
+  end
 end
-alterparam vp0 = 1.0
-reset
+destroy all
 
 noise v(out) vsrc0 dec 10 10 10meg 1
 setplot previous

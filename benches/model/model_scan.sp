@@ -16,7 +16,8 @@ rsel1 sel1 s1 1k
 rsel2 sel2 s2 1k
 rsel3 sel3 s3 1k
 rpdb pdbin pdb 1k
-nmodel pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb avdd 0 dvdd akeno_fit
+.include phase_source.inc
+nmodel pad0 pad1 pad2 pad3 out ibias s0 s1 s2 s3 pdb ph avdd 0 dvdd akeno_fit
 
 .control
 set wr_singlescale

@@ -5,6 +5,7 @@ module akeno_top (
     input  logic       RST_N,
     input  logic       EN,
     input  logic [1:0] SEL,
+    input  logic       PHASE,
     output logic       RDY,
     input  wire        PAD0,
     input  wire        PAD1,
@@ -28,6 +29,7 @@ module akeno_top (
     // converter side registers
     logic       enable_q;
     logic [1:0] select_q;
+    logic       phase_q;
     logic       ready;
     logic       ready_q;
 
@@ -35,10 +37,12 @@ module akeno_top (
         if (!reset_sync[1]) begin
             enable_q <= 1'b0;
             select_q <= 2'b00;
+            phase_q <= 1'b0;
             ready_q <= 1'b0;
         end else begin
             enable_q <= EN;
             select_q <= SEL;
+            phase_q <= PHASE;
             ready_q <= ready;
         end
     end
@@ -51,6 +55,7 @@ module akeno_top (
         .EN(enable_q),
         .SEL0(select_q[0]),
         .SEL1(select_q[1]),
+        .PHASE(phase_q),
         .RDY(ready),
         .PAD0(PAD0),
         .PAD1(PAD1),

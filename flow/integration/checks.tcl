@@ -49,7 +49,7 @@ foreach corner {slow fast} {
 }
 
 # the macro's timing arcs take part: a path ends at each input and starts at RDY
-foreach pin {RST_N EN SEL0 SEL1} {
+foreach pin {RST_N EN SEL0 SEL1 PHASE} {
     if {[llength [find_timing_paths -to u_akeno/$pin -scenes slow]] == 0} {
         error "no timed path ends at the macro's $pin"
     }

@@ -25,7 +25,7 @@ foreach {port side} {PAD0 left PAD1 left PAD2 left PAD3 left OUT right IBIAS rig
     place_pin -pin_name $port -layer Metal3 -location [list $x $y] -pin_size {1.0 1.0} -force_to_die_boundary
 }
 
-foreach {port pin} {CLK CLK RST_N RST_N EN EN SEL[0] SEL0 SEL[1] SEL1 RDY RDY} {
+foreach {port pin} {CLK CLK RST_N RST_N EN EN SEL[0] SEL0 SEL[1] SEL1 PHASE PHASE RDY RDY} {
     lassign [pin_centre $macro $pin] x y
     set x [on_track [expr {[ord::dbu_to_microns $x] + $macro_x}] 0.48]
     place_pin -pin_name $port -layer Metal2 -location [list $x $height] -pin_size {0.2 0.72} -force_to_die_boundary

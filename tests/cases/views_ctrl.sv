@@ -5,8 +5,10 @@ module akeno_ctrl #(
     input  logic       RST_N,
     input  logic       EN,
     input  logic [1:0] SEL,
+    input  logic       PHASE,
     output logic [3:0] S,
     output logic       PDB,
+    output logic       PH,
     output logic       RDY
 );
 endmodule

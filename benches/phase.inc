@@ -1,0 +1,10 @@
+* chopper phase at the PHASE level shifter's input: phase = 0 holds PHASE low, phase = 1 high
+.param phase=0
+vph ph 0 {phase*dvdd}
+
+* the chopper's phase nets as the phase sets them; the operating point search otherwise failed now
+* and then on mismatch samples (three of 30 offset samples at tt), in the drivers' dead state where
+* the pair's drains have no dc path
+.nodeset v(xcore.xopen.xamp.pa)={vdd*(1-phase)} v(xcore.xopen.xamp.pan)={vdd*phase}
+.nodeset v(xcore.xopen.xamp.pb)={vdd*phase} v(xcore.xopen.xamp.pbn)={vdd*(1-phase)}
+.nodeset v(xcore.xopen.xamp.pa0)={vdd*(1-phase)} v(xcore.xopen.xamp.pb0)={vdd*phase}

@@ -4,12 +4,12 @@ Akeno is the analog input path of a precision sensor ADC, built as a hard macro 
 
 ```
  PAD0 ─[clamp]─┐                        ┌────────── amp ───────────┐
- PAD1 ─[clamp]─┤ IN0..3   ┌──────┐ VIN  │ M1/M2 PMOS pair, M3/M4   │ OUT
- PAD2 ─[clamp]─┼─────────►│ mux  ├─────►│ mirror, M6/M7 2nd stage, ├──┬──► to 4 pF
- PAD3 ─[clamp]─┘          └──▲───┘      │ Cc with nulling R        │  │
+ PAD1 ─[clamp]─┤ IN0..3   ┌──────┐ VIN  │ choppers, M1/M2 pair,    │ OUT
+ PAD2 ─[clamp]─┼─────────►│ mux  ├─────►│ M3/M4 mirror, M6/M7 2nd  ├──┬──► to 4 pF
+ PAD3 ─[clamp]─┘          └──▲───┘      │ stage, Cc with nulling R │  │
                              │ S, SB    └──▲───────────▲────────▲──┘  │
-          SEL1:0, EN, CLK    │             │ INN ◄─────┼────────┼─────┘
-          RST_N ─►[ctrl]─►[ls x5]──────────┼───── PD, PDB        │
+   SEL1:0, PHASE, EN, CLK    │             │ INN ◄─────┼────────┼─────┘
+          RST_N ─►[ctrl]─►[ls x6]──────────┼───── PD, PDB, CH    │
              (DVDD)  │       (AVDD)        │ VBP, VBN            │
                      └──► RDY           [bias] ◄── IBIAS (10 uA in)
 ```
@@ -17,9 +17,9 @@ Akeno is the analog input path of a precision sensor ADC, built as a hard macro 
 The drawn macro keeps the pads on its left edge, OUT and IBIAS on its right edge and the digital pins on its top edge, with the level shifters between the controller and the mux:
 
 ```
-          CLK RST_N EN SEL0 SEL1 RDY (top edge)
+          CLK RST_N EN SEL0 SEL1 PHASE RDY (top edge)
      ┌────────┬──────────┬────────────┬─────────────────────┐
-     │ clamp3 │ ls x5    │ controller │                     │
+     │ clamp3 │ ls x6    │ controller │                     │
 PAD3 ┤        │          └────────────┘     ┌──────┐        │
      │        │                             │ bias ├────────┤ IBIAS
      ├────────┤     VIN, feedback and PD lines between AVSS shields
@@ -156,12 +156,13 @@ ngspice reports no CPU time, so the table gives the wall time of every run, take
 | RST_N | in | DVDD | Metal3, top edge | Asynchronous reset, active low |
 | EN | in | DVDD | Metal3, top edge | Enable. Low powers the macro down at once, with or without CLK; the release is synchronised |
 | SEL0, SEL1 | in | DVDD | Metal3, top edge | Channel select, synchronous to CLK |
-| RDY | out | DVDD | Metal3, top edge | Output valid. Low while SEL differs from the channel being served, so a converter that changes SEL at one edge never reads RDY of the old channel at the next |
+| PHASE | in | DVDD | Metal3, top edge | Chopper phase, synchronous to CLK and taken like SEL. A converter alternates it between conversions and averages the results of both phases (see below) |
+| RDY | out | DVDD | Metal3, top edge | Output valid. Low while SEL or PHASE differs from the channel and phase being served, so a converter that changes either at one edge never reads RDY of the old setting at the next |
 | AVDD | supply | | TopMetal2 strap across the macro | 3.0 to 3.6 V |
 | AVSS | supply | | two TopMetal2 straps across the macro | Ground of the whole macro. Every substrate tie joins the one p-substrate, so the controller and the level shifters' inverters sit on AVSS, and the chip's digital ground (DVSS) joins it there |
 | DVDD | supply | | TopMetal2 strap over the controller | 1.08 to 1.32 V |
 
-RDY rises 19 clock cycles (0.95 us at 20 MHz) after the edge that takes a new select, and 42 cycles (2.1 us) after EN rises. A select change during wake-up restarts the settle count and leaves the wake count running.
+RDY rises 19 clock cycles (0.95 us at 20 MHz) after the edge that takes a new select or phase, and 42 cycles (2.1 us) after EN rises. A select or phase change during wake-up restarts the settle count and leaves the wake count running.
 
 ## Use
 
