@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the design, by reading it against the specification and working each case by hand. A second reading of the plan added cases 11 to 15. Simulations of the first landing added cases 16 to 20, and a reading of the plan for the drawn blocks added cases 21 to 25. A reading of the built project added cases 26 to 33, a reading of the plan for the drawn path, the macro and the modes added cases 34 to 38, and a review of the drawn path as built, with testbenches that the project had not run, added cases 39 to 45. Each case is kept below with the fix that the design carries, or the reason for none, and the run or row that covers it. Rows named here are the project's own rows in signoff/akeno.toml unless the specification locks them.
+The plan was reviewed before the design, by reading it against the specification and working each case by hand. A second reading of the plan added cases 11 to 15. Simulations of the first landing added cases 16 to 20, and a reading of the plan for the drawn blocks added cases 21 to 25. A reading of the built project added cases 26 to 33, a reading of the plan for the drawn path, the macro and the modes added cases 34 to 38, a review of the drawn path as built, with testbenches that the project had not run, added cases 39 to 45, and a reading of the plan for the chop mode, with two decks of ideal choppers on the schematic leaves, added cases 46 to 51. Each case is kept below with the fix that the design carries, or the reason for none, and the run or row that covers it. Rows named here are the project's own rows in signoff/akeno.toml unless the specification locks them.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,33 @@ The plan was reviewed before the design, by reading it against the specification
      - medium
      - The macro's bench reaches AVDD, DVDD and AVSS each through 1 nH and 0.5 ohm, with 100 pF at the macro's supply pins, the sensors on the board's ground and the load on the die's AVSS, and judges OUT against the die's AVSS. In the CI run of f97a08e the die's ground moved by 16.7 mV peak to peak, the macro drew 2.79 mA at peak and 14.9 uA on average from DVDD, and OUT stayed within 0.70 mV after RDY (0.17 mV at the clock edges). Before RDY the ground rings by about ±1 mV for 2 to 3 ns after the clock edges at which the controller's counters toggle, so the switch settles within 1 mV to the end of the record 853 ns after the select edge, against about 440 ns with ideal supplies. The datasheet gives the network as integration guidance.
      - macro_switch bench of signoff/akeno_macro.toml (row settle_by_rdy_macro; figures rdy_err_mv, clk_edge_err_mv, idvdd_peak_ma, idvdd_mean_ua, ground_pp_mv)
+   * - 46
+     - Chopping leaves the systematic offset, so offset rows judged against zero fail at every corner.
+     - high
+     - Without mismatch the two phases give the same offset, because the first stage holds its output about 0.21 V under the mirror's node in both, so the two-phase mean is offset_systematic itself (-54 uV at tt). offset_chopped judges 3 sigma of the two-phase mean of 30 samples less the same mean without mismatch, taken in the same run with the kit's mismatch switched off (R46_OFFSET), and chop_residual judges against the same corner's two-phase operating point. The model has a fixed offset and one whose sign follows PH, both fitted in both phases. The datasheet and the README say what chopping leaves.
+     - rows offset_chopped, offset_systematic, chop_residual; model bench (phase_step figures)
+   * - 47
+     - A low-frequency noise row that cannot fail, and a suppression that a converter averaging one pair a result does not see.
+     - high
+     - lf_noise_chopped demodulates the pair's and the mirror's contributions at 5 kHz, for a converter that alternates PHASE every 100 us and averages many pairs, by folding their density from the odd harmonics with the weights 8/(pi² k²), and keeps the rest as it is; limit 0.2 uV rms, with the unchopped figure printed beside it (R47_LF). The known-answer tests hold white noise unchanged and pure 1/f noise to 7ζ(3)/pi² of its density at 5 kHz. The datasheet gives the one-pair case, K ln 2 (R47_ONE).
+     - row lf_noise_chopped at every corner; tests/test_noise_split.py
+   * - 48
+     - Behind a gate chopper no transistor's gate is on INP or INN, so the benches lose the pair.
+     - medium
+     - The pair's gates are the nets g1 and g2, labelled in the layout with d1 to d4, pa, pan, pb and pbn. The op bench, the noise split, the crossings, the datasheet and the model bench find the pair by g1 and g2, and the chopper's switches and drivers form a noise group of their own (chopper, R48_SHARE of the noise at 10 kHz). The noise, share and op rows run with PHASE low and, as rows named _phase_high, with PHASE high.
+     - noise, op, stability and psrr benches at every corner in both phases
+   * - 49
+     - PH and PHB overlap at a phase edge and short the mirror's node to the Miller node.
+     - medium
+     - The phases come from CH and CHB of the sixth level shifter through two cross-coupled NOR gates, each followed by two inverters that drive the switches, so one set is open before the other closes. With no overlap, the charge that the switches inject still kicks OUT (R49_KICK), and the buffer recovers within the 950 ns before the sample (R49_RESIDUAL).
+     - row chop_residual at every corner and chop_residual_mismatch at tt (figure kick_mv)
+   * - 50
+     - The new transients cost more CPU than the budget holds.
+     - medium
+     - chop_residual runs on akeno_core from its operating point, with PHASE through a kit buffer and its level shifter, two toggles and a record of 2 us at reltol 1e-6, and RDY's timing stays with the logic bench. The PHASE-high rows rerun the noise, psrr, stability and op benches. R50_CPU
+     - .ci/run's CPU total; README's table by bench
+   * - 51
+     - RDY is not gated by PHASE.
+     - medium
+     - RDY is also low while the PHASE pin differs from the phase served, a new phase reloads the settle count, and PH is cleared with EN. The logic bench checks a phase change alone, with a select at the same edge, during wake and with EN low, and the RTL bench of the macro's Verilog view checks four phase changes.
+     - rows logic_bench, logic_reset; tests/test_views.py (RTL bench)

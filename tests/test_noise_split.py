@@ -354,3 +354,5 @@ def test_chop_figures_of_a_known_amplifier(tmp_path):
     chopped = (sum(integral(*part) for part in parts["kept"]) + 9.9 * sum(fold(*part) for part in parts["moved"])) / gain
     assert found["lf_unchopped_uv"] == pytest.approx(math.sqrt(plain) * 1e6, rel=1e-4)
     assert found["lf_chopped_uv"] == pytest.approx(math.sqrt(chopped) * 1e6, rel=1e-3)
+    density_1hz = sum(power * 1e-4 ** slope for power, slope in parts["moved"]) / gain
+    assert found["lf_one_pair_uv"] == pytest.approx(math.sqrt(density_1hz * math.log(2)) * 1e6, rel=1e-3)
