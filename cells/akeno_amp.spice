@@ -63,7 +63,7 @@ xm7 OUT VBP AVDD AVDD sg13_hv_pmos w=400u l=1u ng=20 $ twenty bias units, 200 uA
 
 * compensation
 xrz out1 cz AVSS rsil w=1u l=200u b=3 $ puts the zero of cc on the output pole
-xcc cz OUT cap_cmim w=47u l=47u $ 3.3 pF, gm1/cc of 13 MHz at ss_cold
+xcc cz OUT cap_cmim w=50u l=50u $ 3.75 pF, gm1/cc of 11.5 MHz at ss_cold; 47 um left 54.3 deg at ss_cold with bcs passives once the chopper loaded the mirror node
 
 * power-down clamps and output pull-down
 xmp1 out1 PD AVSS AVSS sg13_hv_nmos w=1u l=1u $ holds m6 off; long for low leakage when active

@@ -28,25 +28,25 @@ xamp vin FB OUT vbp pd_a ch_a chb_a AVDD AVSS akeno_amp
 
 * top-level wiring from the macro's extraction, less what the leaves' own extractions hold
 * (make wire-loads on the macro as drawn with the chopper; tests/test_wire_loads.py holds them to the drawn macro)
-xw1 vin AVSS cparasitic c=26.6f
-xw2 FB AVSS cparasitic c=37.2f
-xw3 vbp AVSS cparasitic c=9.2f
-xw4 pd_a AVSS cparasitic c=56.8f
+xw1 vin AVSS cparasitic c=26.1f
+xw2 FB AVSS cparasitic c=37.5f
+xw3 vbp AVSS cparasitic c=8.9f
+xw4 pd_a AVSS cparasitic c=56.4f
 xw5 pdb_a AVSS cparasitic c=52.0f
-xw6 ch_a AVSS cparasitic c=47.7f
-xw7 chb_a AVSS cparasitic c=38.0f
+xw6 ch_a AVSS cparasitic c=47.4f
+xw7 chb_a AVSS cparasitic c=37.6f
 xw8 s0_a AVSS cparasitic c=14.4f
 xw9 s1_a AVSS cparasitic c=13.6f
-xw10 s2_a AVSS cparasitic c=12.4f
-xw11 s3_a AVSS cparasitic c=13.6f
+xw10 s2_a AVSS cparasitic c=12.3f
+xw11 s3_a AVSS cparasitic c=13.4f
 xw12 sb0_a AVSS cparasitic c=14.5f
-xw13 sb1_a AVSS cparasitic c=12.9f
-xw14 sb2_a AVSS cparasitic c=14.0f
+xw13 sb1_a AVSS cparasitic c=12.7f
+xw14 sb2_a AVSS cparasitic c=13.9f
 xw15 sb3_a AVSS cparasitic c=13.6f
-xw16 in0 AVSS cparasitic c=8.3f
-xw17 in1 AVSS cparasitic c=6.5f
-xw18 in2 AVSS cparasitic c=3.4f
-xw19 in3 AVSS cparasitic c=10.7f
+xw16 in0 AVSS cparasitic c=8.5f
+xw17 in1 AVSS cparasitic c=6.7f
+xw18 in2 AVSS cparasitic c=2.9f
+xw19 in3 AVSS cparasitic c=10.1f
 .ends akeno_core_open
 
 * unity-gain buffer: OUT drives INN

@@ -162,3 +162,8 @@ tools/device_bench.py wrote the run's header, with its parameters, above the dec
 --------------------------------------------------------------------------------
 
 The fit takes vos from the transistors' output less input, but the model subtracted it at the input, so the model gave the transistors' dc error with the opposite sign. No row compares the two, and the error was found while fitting the phase term. The offset is now added at the input, like the noise source. The first phase term read the pin as the branch voltage V(PH, AVSS), and the model compiled by OpenVAF then lost its white noise (noise_err_db -10.2 at tt) and settled five times slower with the same card, even with vos_phase at zero. Written as V(PH) - V(AVSS) the model compiles correctly, and tests/test_model_fit.py compiles the model and checks its offset terms, phase step and noise against the card.
+
+32. Phase margin at ss_cold with bcs passives lost to the chopper
+-----------------------------------------------------------------
+
+With the chopper in place the crossing case phase_margin_ss_cold_bcs fell to 54.3 deg against 55 (five leaves extracted; 53.9 deg on the schematic, where the amplifier without the chopper gives 57.3). The switches' capacitance on the mirror node moves the mirror's doublet down, and the gate chopper adds a pole in the feedback path. Transmission gates twice as wide gave 54.4 deg and drain and mirror switches half as wide 54.2 deg on the schematic, so neither was kept. Cc grew from 47 to 50 um square (3.3 to 3.75 pF), which gave 57.1 deg on the schematic and 57.7 deg on the extracted leaves. The switch at ss_hot now settles in 662 ns against 544 ns, within the 950 ns that RDY allows.

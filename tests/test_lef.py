@@ -130,7 +130,7 @@ def area(polygons):
 
 def test_obstructions_cover_the_macro_but_the_pins(abstract):
     pins, obstructions, (width, height) = abstract
-    assert (width, height) == (317.1, 259.24)
+    assert (width, height) == (317.1, 262.24)
     for layer in lef.WHOLE:
         blocked = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in obstructions[layer]]
         own = [gdstk.rectangle((x0, y0), (x1, y1)) for group in pins.values()

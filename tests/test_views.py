@@ -306,7 +306,7 @@ def test_built_pins_follow_the_table(libraries, corner):
         assert (pins[name].value("related_power_pin"), pins[name].value("related_ground_pin")) == (power, ground)
     assert {pin.name: pin.value("pg_type") for pin in cell.groups("pg_pin")} == \
         {name: views.PG_TYPES[use] for name, _, use, *_ in PINS if name in SUPPLIES}
-    assert float(cell.value("area")) == pytest.approx(317.1 * 259.24)
+    assert float(cell.value("area")) == pytest.approx(317.1 * 262.24)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -164,6 +164,8 @@ ngspice reports no CPU time, so the table gives the wall time of every run, take
 
 RDY rises 19 clock cycles (0.95 us at 20 MHz) after the edge that takes a new select or phase, and 42 cycles (2.1 us) after EN rises. A select or phase change during wake-up restarts the settle count and leaves the wake count running.
 
+PHASE chops the buffer's input pair and mirror. Switches at the pair's gates, at its drains and in the mirror legs exchange both devices of each with PHASE, so their mismatch offset and flicker noise change sign at the first stage's output while the signal does not. A converter alternates PHASE between conversions and averages results taken in both phases. In the run below that brought the offset of the pair and mirror from README_OFFSET_UNCHOPPED to README_OFFSET_CHOPPED at 3 sigma (offset_chopped) and the noise from 0.1 to 10 Hz from README_LF_UNCHOPPED to README_LF_CHOPPED at worst (lf_noise_chopped, an estimate from .noise for 100 us conversions averaged over many pairs). Chopping leaves the systematic offset (offset_systematic), the gain error and the mismatch of the bias, the tail and the second stage to the converter's zero calibration, and a result formed from a single pair keeps about K ln 2 of the 1/f noise (README_ONE_PAIR here), so flicker falls only when many pairs are averaged. The datasheet's section Chop mode gives the method.
+
 ## Use
 
 The project needs the tools of this machine's image: ngspice 45 with the kit's OSDI models and its d_cosim code model, OpenVAF, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout and its Python module, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. gdstk, SciPy and Matplotlib come from PyPI through requirements.txt. It also needs `signoff`, the sign-off command, which runs DRC, LVS and extraction on the drawn blocks and every bench at every corner of the locked limits, and gives the verdict. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
