@@ -14,6 +14,7 @@ xbph ph phase_in dvdd 0 sg13g2_buf_1
 .nodeset v(xcore.xopen.xamp.pb)={vdd*held} v(xcore.xopen.xamp.pbn)={vdd*(1-held)}
 .nodeset v(xcore.xopen.xamp.pa0)={vdd*(1-held)} v(xcore.xopen.xamp.pb0)={vdd*held}
 .nodeset v(xcore.xopen.xamp.g1)={vp0} v(xcore.xopen.xamp.g2)={vp0}
+.nodeset v(ibias)=1.0
 .option rshunt=1e12
 
 * the residual is a few microvolts on a 1 V output, so the tolerances are tightened for the

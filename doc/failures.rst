@@ -146,7 +146,7 @@ In the integration design the first power script laid TopMetal2 stripes along th
 28. No operating point for some mismatch samples with the chopper
 -----------------------------------------------------------------
 
-With the chopper in the amplifier, three of the 30 offset samples at tt (seeds 7, 11 and 17, schematic leaves) stopped with 'Transient op failed, timestep too small', every node voltage NaN, where the amplifier without the chopper had solved all 30. While ngspice searches the operating point, the phase drivers can pass through their dead state, in which both switch sets are open and the pair's drains have no dc path. A 10 Tohm shunt on every node cured those three and lost seed 30 instead, so it was dropped. The benches now set nodesets on the four phase nets (pa, pan, pb, pbn) from the bench's phase parameter (benches/phase.inc, benches/phase_open.inc and the chop_residual deck), and all 30 samples solve in both phases. On the drawn amplifier the stability bench at ss_cold still found no operating point. In either phase one NOR gate of the drivers has both series PMOS off, so the node between them (pxa or pxb) is held by nothing, and the NOR outputs pa0 and pb0 now get nodesets as well.
+With the chopper in the amplifier, three of the 30 offset samples at tt (seeds 7, 11 and 17, schematic leaves) stopped with 'Transient op failed, timestep too small', every node voltage NaN, where the amplifier without the chopper had solved all 30. While ngspice searches the operating point, the phase drivers can pass through their dead state, in which both switch sets are open, the pair's drains have no dc path and its gates follow neither input. A 10 Tohm shunt on every node cured those three and lost seed 30 instead. Nodesets on the four phase nets cured the offset samples, and on the drawn amplifier the NOR outputs pa0 and pb0 needed them too, because in either phase the node between one NOR's series PMOS is held by nothing. The first CI run with the chopper (commit cfd309f) still lost the operating point at ss_cold on five leaves extracted in seven runs: the offset bench's second phase, chop_residual, and the noise, psrr and stability benches with PHASE high, and a psrr run solved its first operating point and failed the identical second one. Tried on the psrr, chop_residual and stability runs of ss_cold, a 1 Tohm shunt alone failed psrr and chop_residual, KLU or noopiter with it failed chop_residual, and a 0.1 Tohm shunt failed psrr. The benches now set the phase nets, the NOR outputs and the pair's gates (at the input's voltage) as nodesets with a 1 Tohm shunt on every node (benches/phase.inc, phase_open.inc and the chop_residual deck). All three runs solved with that, and CIRUN_NODESET.
 
 29. A microvolt residual read from six printed digits
 -----------------------------------------------------
