@@ -240,22 +240,22 @@ The plan was reviewed before the design, by reading it against the specification
    * - 46
      - Chopping leaves the systematic offset, so offset rows judged against zero fail at every corner.
      - high
-     - Without mismatch the two phases give the same offset, because the first stage holds its output about 0.21 V under the mirror's node in both, so the two-phase mean is offset_systematic itself (-54 uV at tt). offset_chopped judges 3 sigma of the two-phase mean of 30 samples less the same mean without mismatch, taken in the same run with the kit's mismatch switched off (R46_OFFSET), and chop_residual judges against the same corner's two-phase operating point. The model has a fixed offset and one whose sign follows PH, both fitted in both phases. The datasheet and the README say what chopping leaves.
+     - Without mismatch the two phases give the same offset, because the first stage holds its output about 0.21 V under the mirror's node in both, so the two-phase mean is offset_systematic itself (-54 uV at tt). offset_chopped judges 3 sigma of the two-phase mean of 30 samples less the same mean without mismatch, taken in the same run with the kit's mismatch switched off (3 sigma of 30 samples within -18.0 to 22.1 uV at tt, against 0.31 mV with PHASE low alone, CI run of 5d030cc), and chop_residual judges against the same corner's two-phase operating point. The model has a fixed offset and one whose sign follows PH, both fitted in both phases. The datasheet and the README say what chopping leaves.
      - rows offset_chopped, offset_systematic, chop_residual; model bench (phase_step figures)
    * - 47
      - A low-frequency noise row that cannot fail, and a suppression that a converter averaging one pair a result does not see.
      - high
-     - lf_noise_chopped demodulates the pair's and the mirror's contributions at 5 kHz, for a converter that alternates PHASE every 100 us and averages many pairs, by folding their density from the odd harmonics with the weights 8/(pi² k²), and keeps the rest as it is; limit 0.2 uV rms, with the unchopped figure printed beside it (R47_LF). The known-answer tests hold white noise unchanged and pure 1/f noise to 7ζ(3)/pi² of its density at 5 kHz. The datasheet gives the one-pair case, K ln 2 (R47_ONE).
+     - lf_noise_chopped demodulates the pair's and the mirror's contributions at 5 kHz, for a converter that alternates PHASE every 100 us and averages many pairs, by folding their density from the odd harmonics with the weights 8/(pi² k²), and keeps the rest as it is; limit 0.2 uV rms, with the unchopped figure printed beside it (0.060 to 0.126 uV rms over the corners against 1.38 to 1.72 uV unchopped, CI run of 5d030cc). The known-answer tests hold white noise unchanged and pure 1/f noise to 7ζ(3)/pi² of its density at 5 kHz. The datasheet gives the one-pair case, K ln 2 (0.53 to 0.66 uV rms).
      - row lf_noise_chopped at every corner; tests/test_noise_split.py
    * - 48
      - Behind a gate chopper no transistor's gate is on INP or INN, so the benches lose the pair.
      - medium
-     - The pair's gates are the nets g1 and g2, labelled in the layout with d1 to d4, pa, pan, pb and pbn. The op bench, the noise split, the crossings, the datasheet and the model bench find the pair by g1 and g2, and the chopper's switches and drivers form a noise group of their own (chopper, R48_SHARE of the noise at 10 kHz). The noise, share and op rows run with PHASE low and, as rows named _phase_high, with PHASE high.
+     - The pair's gates are the nets g1 and g2, labelled in the layout with d1 to d4, pa, pan, pb and pbn. The op bench, the noise split, the crossings, the datasheet and the model bench find the pair by g1 and g2, and the chopper's switches and drivers form a noise group of their own (chopper, 2.2 to 6.0 % of the noise power at 10 kHz over the corners and inputs in the CI run of 5d030cc). The noise, share and op rows run with PHASE low and, as rows named _phase_high, with PHASE high.
      - noise, op, stability and psrr benches at every corner in both phases
    * - 49
      - PH and PHB overlap at a phase edge and short the mirror's node to the Miller node.
      - medium
-     - The phases come from CH and CHB of the sixth level shifter through two cross-coupled NOR gates, each followed by two inverters that drive the switches, so one set is open before the other closes. With no overlap, the charge that the switches inject still kicks OUT (R49_KICK), and the buffer recovers within the 950 ns before the sample (R49_RESIDUAL).
+     - The phases come from CH and CHB of the sixth level shifter through two cross-coupled NOR gates, each followed by two inverters that drive the switches, so one set is open before the other closes. With no overlap, the charge that the switches inject still kicks OUT (35 to 58 mV over the corners in the CI run of 5d030cc), and the buffer recovers within the 950 ns before the sample (the residual is within 0.043 uV at every corner and 0.032 uV with mismatch, against 20 uV).
      - row chop_residual at every corner and chop_residual_mismatch at tt (figure kick_mv)
    * - 50
      - The new transients cost more CPU than the budget holds.

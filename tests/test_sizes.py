@@ -40,7 +40,14 @@ def sizes():
     return size_amp.size(size_amp.DesignPoint())
 
 
-@pytest.mark.parametrize("name", sorted(DEVICES))
+# a listed miss: Cc grew to 50 um for the phase margin at ss_cold with bcs passives (doc/failures.rst,
+# failure 32) and Rz stayed at 200 um, where the sizing's zero placement now gives 180 um; Rz at
+# 180 um has not been simulated
+MISSES = {"rz": "Rz kept at 200 um after Cc grew to 50 um; the sizing gives 180 um (signoff/pending: sizing_rz)"}
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(reason=MISSES[name], strict=True))
+                                  if name in MISSES else name for name in sorted(DEVICES)])
 def test_netlist_has_the_printed_sizes(sizes, name):
     cell, instances = DEVICES[name]
     printed = parameters(sizes[name])

@@ -28,7 +28,7 @@ class DesignPoint:
     stage2_ua: float = 200.0
     m6_below_vm_v: float = 0.20     # VGS6 under VM at ss_hot keeps M6 saturated at a 0.7 V output
     stage2_l_um: float = 1.0
-    gbw_mhz: float = 13.0           # gm1/Cc at ss_cold; the second pole folds the crossing down to about 6 MHz
+    gbw_mhz: float = 11.5           # gm1/Cc at ss_cold; 13 MHz lost the phase margin at ss_cold with bcs passives once the chopper loaded the mirror node
     out_pf: float = 8.0             # 4 pF load, INN gate, drains and wiring
     bias_ua: float = 10.0
     source_l_um: float = 1.0        # tail, M7 and the bias diode

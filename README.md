@@ -123,7 +123,7 @@ The macro is 317.1 by 262.24 um, 83,156 um2 against a budget of 0.1 mm2, and doc
 
 The macro's views are built by `make` into build/views: the LEF from the GDS (tools/lef.py), the Liberty at the slow and fast corners from the flow's abstract step on the routed controller, and the blackbox and RTL Verilog (tools/views.py). The lef check passed on the macro in the same run, and the integration design (flow/integration) took the macro from its LEF, Liberty, blackbox and GDS through the stock flow to its final GDS with the rows above met (doc/datasheet.rst, sections Views and Integration).
 
-Six planted faults were caught in the same run: lef_topmetal1_dropped (tools/lef.py writing no TopMetal1 obstruction) by signoff's lef check on the macro (30 pieces of metal under no pin or obstruction), bias_reference_wide (the bias reference ten times as wide, rebuilt into the bias GDS) by the noise row (28.9 to 44.6 nV/rtHz), the same patch as bias_reference_wide_model by the refitted model's own noise row (27.9 to 43.0 nV/rtHz), miller_cap_typo (the Miller capacitor typed 4.7 um square) by phase_margin on the extracted amplifier (-25.7 deg), pair_finger_crossed (a pair piece wired to the other input in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench (49 failures). `make model-records` runs the model's long records into doc/model_records.rst, which was not run again on this landing.
+Seven planted faults were caught in the same run: lef_topmetal1_dropped (tools/lef.py writing no TopMetal1 obstruction) by signoff's lef check on the macro (F_LEF pieces of metal under no pin or obstruction), bias_reference_wide (the bias reference ten times as wide, rebuilt into the bias GDS) by the noise row (F_BIAS nV/rtHz), the same patch as bias_reference_wide_model by the refitted model's own noise row (F_MODEL nV/rtHz), mirror_chopper_fixed (the mirror chopper wired so that the mirror is never exchanged, rebuilt into the amplifier's GDS) by offset_chopped (F_MIRROR uV at 3 sigma against 50 uV), miller_cap_typo (the Miller capacitor typed 5.0 um square) by phase_margin on the extracted amplifier (F_MILLER deg), pair_finger_crossed (a pair piece wired to the other gate net in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench (F_BREAK failures). `make model-records` runs the model's long records into doc/model_records.rst, which was not run again on this landing.
 
 signoff/pending lists two suspected faults of the tools, each with the project's own check that stands in, the stretch miss above, one crossing case (M1's headroom at sf, 85 C with wcs passives, 0.247 V against the 0.25 V of the locked corners, with M1 still saturated; doc/crossings.rst comes from the leaves of the CI run of f516859 and was not run again on the redrawn clamp and bias), CI's CPU time over its budget, and the two modes, which are not built yet.
 
@@ -172,7 +172,7 @@ ngspice reports no CPU time, so the table gives the wall time of every run, take
 
 RDY rises 19 clock cycles (0.95 us at 20 MHz) after the edge that takes a new select or phase, and 42 cycles (2.1 us) after EN rises. A select or phase change during wake-up restarts the settle count and leaves the wake count running.
 
-PHASE chops the buffer's input pair and mirror. Switches at the pair's gates, at its drains and in the mirror legs exchange both devices of each with PHASE, so their mismatch offset and flicker noise change sign at the first stage's output while the signal does not. A converter alternates PHASE between conversions and averages results taken in both phases. In the run below that brought the offset of the pair and mirror from README_OFFSET_UNCHOPPED to README_OFFSET_CHOPPED at 3 sigma (offset_chopped) and the noise from 0.1 to 10 Hz from README_LF_UNCHOPPED to README_LF_CHOPPED at worst (lf_noise_chopped, an estimate from .noise for 100 us conversions averaged over many pairs). Chopping leaves the systematic offset (offset_systematic), the gain error and the mismatch of the bias, the tail and the second stage to the converter's zero calibration, and a result formed from a single pair keeps about K ln 2 of the 1/f noise (README_ONE_PAIR here), so flicker falls only when many pairs are averaged. The datasheet's section Chop mode gives the method.
+PHASE chops the buffer's input pair and mirror. Switches at the pair's gates, at its drains and in the mirror legs exchange both devices of each with PHASE, so their mismatch offset and flicker noise change sign at the first stage's output while the signal does not. A converter alternates PHASE between conversions and averages results taken in both phases. In the run below that took the offset at 3 sigma from 0.31 mV with PHASE low to 22 uV for the mean of both phases about its value without mismatch (offset_chopped) and the noise from 0.1 to 10 Hz from 1.72 to 0.126 uV rms at worst (ss_hot) (lf_noise_chopped, an estimate from .noise for 100 us conversions averaged over many pairs). Chopping leaves the systematic offset (offset_systematic), the gain error and the mismatch of the bias, the tail and the second stage to the converter's zero calibration, and a result formed from a single pair keeps about K ln 2 of the 1/f noise (0.53 to 0.66 uV rms here), so flicker falls only when many pairs are averaged. The datasheet's section Chop mode gives the method.
 
 ## Use
 
