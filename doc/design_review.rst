@@ -260,7 +260,7 @@ The plan was reviewed before the design, by reading it against the specification
    * - 50
      - The new transients cost more CPU than the budget holds.
      - medium
-     - chop_residual runs on akeno_core from its operating point, with PHASE through a kit buffer and its level shifter, two toggles and a record of 2 us at reltol 1e-6, and RDY's timing stays with the logic bench. The PHASE-high rows rerun the noise, psrr, stability and op benches. R50_CPU
+     - chop_residual runs on akeno_core from its operating point, with PHASE through a kit buffer and its level shifter, two toggles and a record of 2 us at reltol 1e-6, and RDY's timing stays with the logic bench. The PHASE-high rows rerun the noise, psrr, stability and op benches. Together with the offset bench's two further operating points in each run and the fault mirror_chopper_fixed, which runs the 30 offset samples again, they raised CI's CPU time, which stays on signoff/pending (ci_cpu_time) with the figures of the CI run of 9ff953e, and the README's table by bench names each of them.
      - .ci/run's CPU total; README's table by bench
    * - 51
      - RDY is not gated by PHASE.

@@ -146,7 +146,7 @@ In the integration design the first power script laid TopMetal2 stripes along th
 28. No operating point for some mismatch samples with the chopper
 -----------------------------------------------------------------
 
-With the chopper in the amplifier, three of the 30 offset samples at tt (seeds 7, 11 and 17, schematic leaves) stopped with 'Transient op failed, timestep too small', every node voltage NaN, where the amplifier without the chopper had solved all 30. While ngspice searches the operating point, the phase drivers can pass through their dead state, in which both switch sets are open, the pair's drains have no dc path and its gates follow neither input. A 10 Tohm shunt on every node cured those three and lost seed 30 instead. Nodesets on the four phase nets cured the offset samples, and on the drawn amplifier the NOR outputs pa0 and pb0 needed them too, because in either phase the node between one NOR's series PMOS is held by nothing. The first CI run with the chopper (commit cfd309f) still lost the operating point at ss_cold on five leaves extracted in seven runs: the offset bench's second phase, chop_residual, and the noise, psrr and stability benches with PHASE high, and a psrr run solved its first operating point and failed the identical second one. Tried on the psrr, chop_residual and stability runs of ss_cold, a 1 Tohm shunt alone failed psrr and chop_residual, KLU or noopiter with it failed chop_residual, and a 0.1 Tohm shunt failed psrr. The benches now set the phase nets, the NOR outputs and the pair's gates (at the input's voltage) as nodesets with a 1 Tohm shunt on every node (benches/phase.inc, phase_open.inc and the chop_residual deck). All three runs solved with that, and CIRUN_NODESET.
+With the chopper in the amplifier, three of the 30 offset samples at tt (seeds 7, 11 and 17, schematic leaves) stopped with 'Transient op failed, timestep too small', every node voltage NaN, where the amplifier without the chopper had solved all 30. While ngspice searches the operating point, the phase drivers can pass through their dead state, in which both switch sets are open, the pair's drains have no dc path and its gates follow neither input. A 10 Tohm shunt on every node cured those three and lost seed 30 instead. Nodesets on the four phase nets cured the offset samples, and on the drawn amplifier the NOR outputs pa0 and pb0 needed them too, because in either phase the node between one NOR's series PMOS is held by nothing. The first CI run with the chopper (commit cfd309f) still lost the operating point at ss_cold on five leaves extracted in seven runs: the offset bench's second phase, chop_residual, and the noise, psrr and stability benches with PHASE high, and a psrr run solved its first operating point and failed the identical second one. Tried on the psrr, chop_residual and stability runs of ss_cold, a 1 Tohm shunt alone failed psrr and chop_residual, KLU or noopiter with it failed chop_residual, and a 0.1 Tohm shunt failed psrr. The benches now set the phase nets, the NOR outputs and the pair's gates (at the input's voltage) as nodesets with a 1 Tohm shunt on every node (benches/phase.inc, phase_open.inc and the chop_residual deck). All three runs solved with that. The CI run of 0e3890f then lost the noise bench's operating point at ss_cold with PHASE high, with trouble at IBIAS, whose 10 uA reference charges 100 Mohm when the bias diode is off during the search, and a nodeset on IBIAS near the diode's voltage cured that run (failure 33).
 
 29. A microvolt residual read from six printed digits
 -----------------------------------------------------
@@ -167,3 +167,8 @@ The fit takes vos from the transistors' output less input, but the model subtrac
 -----------------------------------------------------------------
 
 With the chopper in place the crossing case phase_margin_ss_cold_bcs fell to 54.3 deg against 55 (five leaves extracted; 53.9 deg on the schematic, where the amplifier without the chopper gives 57.3). The switches' capacitance on the mirror node moves the mirror's doublet down, and the gate chopper adds a pole in the feedback path. Transmission gates twice as wide gave 54.4 deg and drain and mirror switches half as wide 54.2 deg on the schematic, so neither was kept. Cc grew from 47 to 50 um square (3.3 to 3.75 pF), which gave 57.1 deg on the schematic and 57.7 deg on the extracted leaves. The switch at ss_hot now settles in 662 ns against 544 ns, within the 950 ns that RDY allows.
+
+33. An operating point still lost at ss_cold with PHASE high
+-------------------------------------------------------------
+
+With every nodeset of failure 28 and IBIAS set near the bias diode's voltage, the CI run of 9ff953e solved every bench but one run: the psrr bench at ss_cold with PHASE high solved its operating point for three of its eight ac analyses, each of which solves it again, and lost it in the fourth (trouble with node ibias), so psrr_10k_phase_high has no value at ss_cold and stands in signoff/pending. In hand runs of that bench's deck from the CI run of 0e3890f, a 1 Tohm shunt with KLU, or with noopiter, solved it (73.1 dB), while the shunt alone or a 0.1 Tohm shunt did not. The search is sensitive to where it starts, and IBIAS can run to hundreds of volts while the bias diode is off. The next step is a reference source with a compliance limit, as a real one has, so that IBIAS cannot leave the supply range during the search.
