@@ -305,16 +305,14 @@ def low_frequency(names, values, groups, chopped=CHOPPED):
     """Input-referred rms noise in uV over the band, as it is and with the chopped groups demodulated."""
     frequency, parts = spectra(names, values, groups)
     plain = sum(parts.values())
-    kept = sum((power for part, power in parts.items() if not part.startswith(chopped)), np.zeros_like(frequency))
-    moved = sum(folded(frequency, power) for part, power in parts.items() if part.startswith(chopped))
-    width = BAND[1] - BAND[0]
+    moving = [power for part, power in parts.items() if part.startswith(chopped)]
+    kept = plain - sum(moving)
+    moved = sum(folded(frequency, power) for power in moving)
     # a result formed from one pair of conversions keeps K ln 2 of a source of density K/f, whatever
     # the conversion time; K is taken from the chopped groups' density at 1 Hz
-    chopped_density = sum(power for part, power in parts.items() if part.startswith(chopped))
-    flicker = at_frequency(frequency, chopped_density, 1.0)
+    flicker = at_frequency(frequency, sum(moving), 1.0)
     return {"lf_unchopped_uv": math.sqrt(band_power(frequency, plain)) * 1e6,
-            "lf_chopped_uv": math.sqrt(band_power(frequency, kept + moved) if np.any(kept > 0)
-                                       else moved * width) * 1e6,
+            "lf_chopped_uv": math.sqrt(band_power(frequency, kept + moved)) * 1e6,
             "lf_one_pair_uv": math.sqrt(flicker * math.log(2)) * 1e6}
 
 
