@@ -240,7 +240,7 @@ The plan was reviewed before the design, by reading it against the specification
    * - 46
      - Chopping leaves the systematic offset, so offset rows judged against zero fail at every corner.
      - high
-     - Without mismatch the two phases give the same offset, because the first stage holds its output about 0.21 V under the mirror's node in both, so the two-phase mean is offset_systematic itself (-54 uV at tt). offset_chopped judges 3 sigma of the two-phase mean of 30 samples less the same mean without mismatch, taken in the same run with the kit's mismatch switched off (3 sigma of 30 samples within -18.0 to 22.1 uV at tt, against 0.31 mV with PHASE low alone, CI run of 5d030cc), and chop_residual judges against the same corner's two-phase operating point. The model has a fixed offset and one whose sign follows PH, both fitted in both phases. The datasheet and the README say what chopping leaves.
+     - Without mismatch the two phases give the same offset, because the first stage holds its output about 0.21 V under the mirror's node in both, so the two-phase mean is offset_systematic itself (-54 uV at tt). offset_chopped judges 3 sigma of the two-phase mean of 30 samples less the same mean without mismatch, taken in the same run with the kit's mismatch switched off (3 sigma of 30 samples within -18.0 to 22.1 uV at tt, against 0.31 mV with PHASE low alone in the 30 samples of the CI run of 5d030cc, less than the 0.44 mV at 3 sigma that the kit's mismatch coefficient gives for the input pair alone), and chop_residual judges against the same corner's two-phase operating point. The model has a fixed offset and one whose sign follows PH, both fitted in both phases. The datasheet and the README say what chopping leaves.
      - rows offset_chopped, offset_systematic, chop_residual; model bench (phase_step figures)
    * - 47
      - A low-frequency noise row that cannot fail, and a suppression that a converter averaging one pair a result does not see.

@@ -54,7 +54,7 @@ signoff/akeno.toml simulates the extractions of the five drawn leaves (capacitan
 | powerdown_current, 85 C | at most 0.5 uA | 0.215 uA | ff_hot | five leaves extracted | met |
 | wake, EN to 1 mV of a 1.0 V input | at most 5 us | 0.808 us | ss_hot | five leaves extracted | met |
 | active_current | at most 320 uA | 248 uA | tt | five leaves extracted | met |
-| offset, 3 sigma of 30 samples (stretch) | within 6 mV | -0.309 mV | tt | five leaves extracted | met |
+| offset, 3 sigma of 30 samples (stretch) | within 6 mV | -0.309 mV in the 30 samples of that run, less than the 0.44 mV at 3 sigma that the kit's mismatch coefficient gives for the input pair alone | tt | five leaves extracted | met |
 | function_tt, four-channel scan | at most 1 mV | 0.0587 mV | tt | five leaves extracted | met |
 | function, four-channel scan | at most 1 mV | 0.202 mV | ss_hot | five leaves extracted | met |
 | model_noise, model against transistors at 10 kHz | within 1.5 dB | 0.016 dB | ss_hot | model | met |
@@ -174,7 +174,7 @@ ngspice reports no CPU time, so the table gives the wall time of every run, take
 
 RDY rises 19 clock cycles (0.95 us at 20 MHz) after the edge that takes a new select or phase, and 42 cycles (2.1 us) after EN rises. A select or phase change during wake-up restarts the settle count and leaves the wake count running.
 
-PHASE chops the buffer's input pair and mirror. Switches at the pair's gates, at its drains and in the mirror legs exchange both devices of each with PHASE, so their mismatch offset and flicker noise change sign at the first stage's output while the signal does not. A converter alternates PHASE between conversions and averages results taken in both phases. In the run below that took the offset at 3 sigma from 0.31 mV with PHASE low to 22 uV for the mean of both phases about its value without mismatch (offset_chopped) and the noise from 0.1 to 10 Hz from 1.72 to 0.126 uV rms at worst (ss_hot) (lf_noise_chopped, an estimate from .noise for 100 us conversions averaged over many pairs). Chopping leaves the systematic offset (offset_systematic), the gain error and the mismatch of the bias, the tail and the second stage to the converter's zero calibration, and a result formed from a single pair keeps about K ln 2 of the 1/f noise (0.53 to 0.66 uV rms here), so flicker falls only when many pairs are averaged. The datasheet's section Chop mode gives the method.
+PHASE chops the buffer's input pair and mirror. Switches at the pair's gates, at its drains and in the mirror legs exchange both devices of each with PHASE, so their mismatch offset and flicker noise change sign at the first stage's output while the signal does not. A converter alternates PHASE between conversions and averages results taken in both phases. In the run below that took the offset at 3 sigma from 0.31 mV with PHASE low (in the 30 samples of that run, less than the 0.44 mV at 3 sigma that the kit's mismatch coefficient gives for the input pair alone) to 22 uV for the mean of both phases about its value without mismatch (offset_chopped) and the noise from 0.1 to 10 Hz from 1.72 to 0.126 uV rms at worst (ss_hot) (lf_noise_chopped, an estimate from .noise for 100 us conversions averaged over many pairs). Chopping leaves the systematic offset (offset_systematic), the gain error and the mismatch of the bias, the tail and the second stage to the converter's zero calibration, and a result formed from a single pair keeps about K ln 2 of the 1/f noise (0.53 to 0.66 uV rms here), so flicker falls only when many pairs are averaged. The datasheet's section Chop mode gives the method.
 
 ## Use
 
