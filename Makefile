@@ -36,7 +36,7 @@ build/ctrl/akeno_ctrl.v: rtl/akeno_ctrl.sv flow/synth.tcl
 # the routed controller for the macro, from a fresh flow in build/flow
 # The flow's own 6_final.v leaves out every physical-only cell (fill, decap, antenna diode), so the
 # netlist is written again from the final database with every cell that the GDS holds.
-$(ROUTED) &: rtl/akeno_ctrl.sv $(filter-out flow/integrate.py flow/abstract_clocked.tcl,$(wildcard flow/*.mk flow/*.tcl flow/*.sdc flow/*.py))
+$(ROUTED) &: rtl/akeno_ctrl.sv $(filter-out flow/integrate.py flow/abstract_clocked.tcl flow/rdy_arcs.py flow/rdy_paths.tcl,$(wildcard flow/*.mk flow/*.tcl flow/*.sdc flow/*.py))
 	SIGNOFF_DIR= $(PYTHON) flow/run.py
 	mkdir -p build/ctrl
 	$(PYTHON) flow/pin_labels.py build/flow/results/ihp-sg13g2/akeno_ctrl/base/6_final.gds build/ctrl/akeno_ctrl_routed.gds

@@ -29,7 +29,7 @@ spec.loader.exec_module(run)
 FlowError = run.FlowError
 
 sys.path.insert(0, str(ROOT / "tools"))
-from netlist import logical_lines  # noqa: E402
+from netlist import NetlistError, subcircuit_ports  # noqa: E402
 from ports import ANALOG, PINS as PORT_TABLE  # noqa: E402
 
 # the one ground of the design carries the macro's AVSS
@@ -87,15 +87,6 @@ def parse_pins(output):
     return open_pins
 
 
-def spice_ports(path):
-    """The ports of the extracted macro's subcircuit, its SPICE view."""
-    found = [line.split()[2:] for line in logical_lines(Path(path).read_text(errors="replace"))
-             if line.lower().startswith(".subckt ") and line.split()[1] == "akeno"]
-    if len(found) != 1:
-        raise FlowError(f"{path} holds {len(found)} subcircuits akeno")
-    return [port for port in found[0] if "=" not in port]
-
-
 def openroad(arguments, environment, cwd, log):
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "2", *arguments],
                           cwd=cwd, env=environment, capture_output=True, text=True)
@@ -143,7 +134,7 @@ def main():
         if not netlist:
             raise FlowError("SIGNOFF_NETLIST names no extracted macro")
         wanted = sorted(name for name, *_ in PORT_TABLE)
-        extracted = sorted(spice_ports(netlist))
+        extracted = sorted(subcircuit_ports(netlist, "akeno"))
         if extracted != wanted:
             raise FlowError(f"the extracted macro's ports {extracted} are not the pins {wanted}")
 
@@ -175,7 +166,7 @@ def main():
             raise FlowError(f"no checker report {drc_report}")
         violations = max(run.parse_route_log(route_log.read_text(errors="replace")),
                          run.parse_drc_report(drc_report.read_text(errors="replace")))
-    except (FlowError, OSError) as error:
+    except (FlowError, NetlistError, OSError) as error:
         print(f"integrate.py: {error}", file=sys.stderr)
         return 1
 

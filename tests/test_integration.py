@@ -52,8 +52,3 @@ def test_a_missing_slack_fails():
     with pytest.raises(integrate.FlowError, match="no slack line for fast min"):
         integrate.parse_slacks(text)
 
-
-def test_spice_ports_join_continuations(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* extracted\n.subckt akeno_ls A B\n.ends\n.subckt akeno PAD0 PAD1\n+ OUT AVSS\nm1 a b c d x\n.ends\n")
-    assert integrate.spice_ports(netlist) == ["PAD0", "PAD1", "OUT", "AVSS"]

@@ -100,3 +100,16 @@ def test_failing_post_fails(tmp_path, monkeypatch, capsys):
     code, printed = run_bench(tmp_path, monkeypatch, capsys, "echo broken >&2; exit 3")
     assert code == 1
     assert "broken" in printed.err
+
+
+def test_subcircuit_ports_join_continuations(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* extracted\n.subckt akeno_ls A B\n.ends\n.subckt akeno PAD0 PAD1\n+ OUT AVSS\nm1 a b c d x\n.ends\n")
+    assert netlist.subcircuit_ports(path, "akeno") == ["PAD0", "PAD1", "OUT", "AVSS"]
+
+
+def test_a_missing_subcircuit_raises(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt akeno_ls A B\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match="0 subcircuits akeno"):
+        netlist.subcircuit_ports(path, "akeno")

@@ -1,6 +1,7 @@
 """Devices of one subcircuit and the nets they touch, from a SPICE netlist (schematic or extraction)."""
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 
@@ -30,6 +31,15 @@ def logical_lines(text):
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line.strip())
     return lines
+
+
+def subcircuit_ports(path, cell):
+    """The ports of one subcircuit of a netlist file, such as the extracted macro, its SPICE view."""
+    found = [line.split()[2:] for line in logical_lines(Path(path).read_text(errors="replace"))
+             if line.lower().startswith(".subckt ") and line.split()[1] == cell]
+    if len(found) != 1:
+        raise NetlistError(f"{path} holds {len(found)} subcircuits {cell}")
+    return [port for port in found[0] if "=" not in port]
 
 
 def devices(text, cell):

@@ -31,6 +31,7 @@ CORNERS = {
              "kit": "sg13g2_stdcell_fast_1p32V_m40C.lib"},
 }
 PG_TYPES = {"POWER": "primary_power", "GROUND": "primary_ground"}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class ViewError(RuntimeError):
@@ -293,6 +294,30 @@ def same_template(stock, clocked, name):
 
 def supply_pin(name, use):
     return Group("pg_pin", [name], [Attribute("pg_type", PG_TYPES[use]), Attribute("voltage_name", name)])
+
+
+def table_values(group):
+    values = [item for item in group.items if isinstance(item, Complex) and item.name == "values"]
+    if len(values) != 1 or len(values[0].args) != 1:
+        raise ViewError(f"table {group.kind} has no single row of values")
+    return [float(value) for value in unquote(values[0].args[0]).split(",")]
+
+
+def table_index(timing):
+    """The loads of an arc's tables, which must share them."""
+    found = set()
+    for kind in TABLES:
+        for group in timing.groups(kind):
+            index = [item for item in group.items if isinstance(item, Complex) and item.name == "index_1"]
+            if len(index) != 1 or len(index[0].args) != 1:
+                raise ViewError(f"table {kind} has no single index_1")
+            found.add(tuple(float(value) for value in unquote(index[0].args[0]).split(",")))
+    if len(found) != 1:
+        raise ViewError(f"an arc's tables have {len(found)} different indices")
+    index = list(found.pop())
+    if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise ViewError(f"index {index} does not rise")
+    return index
 
 
 def macro_liberty(stock_text, clocked_text, corner_name, area):
