@@ -98,7 +98,7 @@ $(TIMING_MODELS) &: build/ctrl/akeno_ctrl_routed.v flow/abstract_clocked.tcl
 	done
 	for model in $(TIMING_MODELS); do [ -s $$model ] || { echo "no timing model $$model"; exit 1; }; done
 
-$(VIEWS) &: $(TIMING_MODELS) tools/views.py tools/ports.py $(MACRO) rtl/akeno_ctrl.sv build/.deps
+$(VIEWS) &: $(TIMING_MODELS) tools/views.py tools/ports.py tools/rdy_paths.py flow/rdy_paths.tcl build/ctrl/akeno_ctrl_routed.v $(MACRO) rtl/akeno_ctrl.sv build/.deps
 	$(PYTHON) tools/views.py
 
 sizes: $(TABLES)

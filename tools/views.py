@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Write the macro's Liberty at the slow and fast corners and its blackbox and RTL Verilog."""
 import argparse
+import copy
+import math
 import os
 import re
 import sys
@@ -14,8 +16,10 @@ sys.path.insert(0, str(ROOT / "tools"))
 import gdstk  # noqa: E402
 
 from ports import ANALOG, CONTROLLER, INTERNAL, PINS, SUPPLIES  # noqa: E402
+from rdy_paths import EDGES, PathError, rdy_paths  # noqa: E402
 
 MODELS = ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "akeno_ctrl" / "base"
+ROUTED = ROOT / "build" / "ctrl" / "akeno_ctrl_routed.v"
 MACRO_GDS = ROOT / "build" / "gds" / "akeno.gds"
 RTL = ROOT / "rtl" / "akeno_ctrl.sv"
 VIEWS = ROOT / "build" / "views"
@@ -31,7 +35,10 @@ CORNERS = {
              "kit": "sg13g2_stdcell_fast_1p32V_m40C.lib"},
 }
 PG_TYPES = {"POWER": "primary_power", "GROUND": "primary_ground"}
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the earliest arcs' paths are taken at this many loads between two loads of the table
+SAMPLES = 16
+TABLES = {"cell_rise": ("rise", 0), "cell_fall": ("fall", 0), "rise_transition": ("rise", 1),
+          "fall_transition": ("fall", 1)}
 
 
 class ViewError(RuntimeError):
@@ -320,8 +327,101 @@ def table_index(timing):
     return index
 
 
-def macro_liberty(stock_text, clocked_text, corner_name, area):
-    """The controller's stock model turned into the macro's, with RDY's CLK arc from the clocked model."""
+def rdy_cases(stock_text):
+    """RDY's related data pins in the stock model, its loads and RDY's own capacitance."""
+    rdy = pin_groups(parse(stock_text).group("cell", CONTROLLER_CELL)).get("RDY")
+    if rdy is None:
+        raise ViewError("the stock model has no pin RDY")
+    arcs = rdy.groups("timing")
+    if not arcs:
+        raise ViewError("the stock model gives RDY no arc")
+    indices = {tuple(table_index(timing)) for timing in arcs}
+    if len(indices) != 1:
+        raise ViewError("RDY's arcs in the stock model have different indices")
+    pins = [unquote(item.value) for timing in arcs for item in related_pins(timing)]
+    return pins, list(indices.pop()), float(rdy.value("capacitance"))
+
+
+def sample_loads(index, capacitance):
+    """External loads on RDY: SAMPLES to each step of the index, less RDY's own capacitance, which STA adds."""
+    loads = [low + (high - low) * step / SAMPLES for low, high in zip(index, index[1:]) for step in range(SAMPLES)]
+    loads = [load - capacitance for load in loads + [index[-1]]]
+    if loads[0] < 0:
+        raise ViewError(f"RDY's capacitance {capacitance} pF exceeds the table's first load {index[0]} pF")
+    return loads
+
+
+def earliest_values(loads, arrivals):
+    """Table values at or below the earliest arrival at every load between the table's loads.
+
+    STA interpolates linearly between two loads of the table, and the path's delay bends where a cell's
+    table does, so the chord over a step can lie above it. Both ends of each step are lowered by the chord's
+    largest excess at the samples, plus what a bend between two samples can hide: a quarter of the sample
+    spacing times the rise in slope across that spacing's neighbours.
+    """
+    steps = (len(arrivals) - 1) // SAMPLES
+    if steps < 1 or steps * SAMPLES + 1 != len(arrivals) or len(loads) != len(arrivals):
+        raise ViewError(f"{len(arrivals)} samples are not {SAMPLES} to each step of a table")
+    slopes = [(high - low) / (right - left) for left, right, low, high
+              in zip(loads, loads[1:], arrivals, arrivals[1:])]
+    hidden = [max(0.0, slopes[min(sample + 1, len(slopes) - 1)] - slopes[max(sample - 1, 0)])
+              * (loads[sample + 1] - loads[sample]) / 4 for sample in range(len(slopes))]
+    excess = []
+    for step in range(steps):
+        first, last = step * SAMPLES, (step + 1) * SAMPLES
+        chord = [arrivals[first] + (arrivals[last] - arrivals[first]) * (loads[sample] - loads[first])
+                 / (loads[last] - loads[first]) - arrivals[sample] for sample in range(first, last + 1)]
+        excess.append(max(chord) + max(hidden[first:last]))
+    lowered = [max(excess[max(node - 1, 0):node + 1]) for node in range(steps + 1)]
+    # rounded down to the Liberty's 10 fs, after a rounding to 1e-9 ns so that a float's last bit does not
+    # take a whole step
+    return [math.floor(round(arrivals[node * SAMPLES] - lowered[node], 9) * 1e5) / 1e5 for node in range(steps + 1)]
+
+
+def earliest_arcs(latest, pin, paths):
+    """RDY's earliest arcs from one pin, one for each output edge: copies of its latest arc with the shortest path's
+    tables of that edge alone.
+
+    OpenSTA keeps only the last of the timing groups that share their pins, type and output edges, so an earliest
+    arc with both edges would replace the latest. One with a single edge stands beside the latest, which has both.
+    """
+    index = table_index(latest)
+    loads = sample_loads(index, 0.0)
+    count = len(loads)
+    for group in latest.items:
+        if isinstance(group, Group) and group.kind not in TABLES:
+            raise ViewError(f"RDY's arc from {pin} holds a {group.kind} group")
+    missing = [f"cell_{edge}" for edge in EDGES if not latest.groups(f"cell_{edge}")]
+    if missing:
+        raise ViewError(f"RDY's arc from {pin} has no {missing[0]}, so an earliest arc would replace it")
+    arcs = []
+    for edge in EDGES:
+        arc = copy.deepcopy(latest)
+        arc.items = [item for item in arc.items if not (isinstance(item, Group) and TABLES[item.kind][0] != edge)]
+        for group in [item for item in arc.items if isinstance(item, Group)]:
+            kind = group.kind
+            column = TABLES[kind][1]
+            try:
+                samples = [paths[pin, "min", edge, sample][column] for sample in range(count)]
+            except KeyError:
+                raise ViewError(f"no shortest path from {pin} to RDY {edge} at every load") from None
+            if column == 0:
+                values = earliest_values(loads, samples)
+                for load, early, late in zip(index, values, table_values(group)):
+                    if early > late:
+                        raise ViewError(f"RDY's earliest {kind} from {pin} is {early} ns at {load} pF, "
+                                        f"after its latest, {late} ns")
+            else:
+                values = samples[::SAMPLES]
+            row = next(item for item in group.items if isinstance(item, Complex) and item.name == "values")
+            row.args = ['"' + ",".join(f"{value:.5f}" for value in values) + '"']
+        arcs.append(arc)
+    return arcs
+
+
+def macro_liberty(stock_text, clocked_text, corner_name, area, paths):
+    """The controller's stock model turned into the macro's, with RDY's latest CLK arc from the clocked model
+    and each latest arc of RDY joined by an earliest one from the shortest paths."""
     corner = corner_of(corner_name)
     stock, clocked = parse(stock_text), parse(clocked_text)
     cell = stock.group("cell", CONTROLLER_CELL)
@@ -374,6 +474,17 @@ def macro_liberty(stock_text, clocked_text, corner_name, area):
     for pin in pins.values():
         for timing in pin.groups("timing"):
             rename_related(timing, renamed)
+
+    # static timing takes the earlier of two arcs for hold and the later for setup
+    index = rdy_cases(stock_text)[1]
+    ports = {macro_pin: port for port, macro_pin in CONTROLLER.items()}
+    timings = []
+    for timing in rdy.groups("timing"):
+        pin = ports[" ".join(unquote(item.value) for item in related_pins(timing))]
+        if table_index(timing) != index:
+            raise ViewError(f"RDY's arc from {pin} has loads other than the stock model's")
+        timings += [timing, *earliest_arcs(timing, pin, paths)]
+    rdy.items = [item for item in rdy.items if not (isinstance(item, Group) and item.kind == "timing")] + timings
     macro_pins = [supply_pin(name, use) for name, _, use, _, _ in PINS if use in PG_TYPES]
     for name, direction, use, power, ground in PINS:
         if use in PG_TYPES:
@@ -480,6 +591,7 @@ def main():
     parser.add_argument("--models", default=MODELS, type=Path, help="folder of the controller's timing models")
     parser.add_argument("--gds", default=MACRO_GDS, type=Path)
     parser.add_argument("--rtl", default=RTL, type=Path)
+    parser.add_argument("--netlist", default=ROUTED, type=Path, help="the routed controller, with the models' SPEF")
     parser.add_argument("-o", "--output", default=VIEWS, type=Path)
     arguments = parser.parse_args()
     names = [f"{CELL}_{corner}.lib" for corner in CORNERS] + [f"{CELL}_bb.v", f"{CELL}.v"]
@@ -492,12 +604,15 @@ def main():
             check_kit_corner(corner)
             stock = (arguments.models / f"{CONTROLLER_CELL}_{corner}.lib").read_text()
             clocked = (arguments.models / f"{CONTROLLER_CELL}_clocked_{corner}.lib").read_text()
-            title = (f"/* generated by tools/views.py from the controller's timing models, tools/ports.py and "
-                     f"{arguments.gds.name} */\n")
-            texts[f"{CELL}_{corner}.lib"] = title + macro_liberty(stock, clocked, corner, width * height)
+            pins, index, capacitance = rdy_cases(stock)
+            paths = rdy_paths([KIT_LIBERTY / CORNERS[corner]["kit"]], arguments.netlist, CONTROLLER_CELL, "CLK", pins,
+                              sample_loads(index, capacitance), spef=arguments.models / "6_final.spef")
+            title = (f"/* generated by tools/views.py from the controller's timing models, its shortest paths to "
+                     f"RDY in OpenSTA, tools/ports.py and {arguments.gds.name} */\n")
+            texts[f"{CELL}_{corner}.lib"] = title + macro_liberty(stock, clocked, corner, width * height, paths)
         texts[f"{CELL}_bb.v"] = blackbox()
         texts[f"{CELL}.v"] = wrapper(arguments.rtl.read_text())
-    except (ViewError, OSError) as error:
+    except (ViewError, PathError, OSError, ValueError) as error:
         print(f"views: {error}", file=sys.stderr)
         return 1
     arguments.output.mkdir(parents=True, exist_ok=True)
