@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the design, by reading it against the specification and working each case by hand. A second reading of the plan added cases 11 to 15. Simulations of the first landing added cases 16 to 20, and a reading of the plan for the drawn blocks added cases 21 to 25. A reading of the built project added cases 26 to 33, a reading of the plan for the drawn path, the macro and the modes added cases 34 to 38, a review of the drawn path as built, with testbenches that the project had not run, added cases 39 to 45, and a reading of the plan for the chop mode, with two decks of ideal choppers on the schematic leaves, added cases 46 to 51. Each case is kept below with the fix that the design carries, or the reason for none, and the run or row that covers it. Rows named here are the project's own rows in signoff/akeno.toml unless the specification locks them.
+The plan was reviewed before the design, by reading it against the specification and working each case by hand. A second reading of the plan added cases 11 to 15. Simulations of the first landing added cases 16 to 20, and a reading of the plan for the drawn blocks added cases 21 to 25. A reading of the built project added cases 26 to 33, a reading of the plan for the drawn path, the macro and the modes added cases 34 to 38, a review of the drawn path as built, with testbenches that the project had not run, added cases 39 to 45, and a reading of the plan for the chop mode, with two decks of ideal choppers on the schematic leaves, added cases 46 to 51. Case 52 came from the hold check of a chip that samples RDY. Each case is kept below with the fix that the design carries, or the reason for none, and the run or row that covers it. Rows named here are the project's own rows in signoff/akeno.toml unless the specification locks them.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,8 @@ The plan was reviewed before the design, by reading it against the specification
      - medium
      - RDY is also low while the PHASE pin differs from the phase served, a new phase reloads the settle count, and PH is cleared with EN. The logic bench checks a phase change alone, with a select at the same edge, during wake and with EN low, and the RTL bench of the macro's Verilog view checks four phase changes.
      - rows logic_bench, logic_reset; tests/test_views.py (RTL bench)
+   * - 52
+     - RDY's arcs are its longest paths, so a chip's hold check on RDY passes early.
+     - medium
+     - Earliest arcs, one per output edge, from OpenSTA's shortest paths on the routed controller stand beside each.
+     - rows rdy_earliest_arc_slow, _fast

@@ -172,3 +172,11 @@ With the chopper in place the crossing case phase_margin_ss_cold_bcs fell to 54.
 -------------------------------------------------------------
 
 With every nodeset of failure 28 and IBIAS set near the bias diode's voltage, the CI run of 9ff953e solved every bench but one run: the psrr bench at ss_cold with PHASE high solved its operating point for three of its eight ac analyses, each of which solves it again, and lost it in the fourth (trouble with node ibias), so psrr_10k_phase_high has no value at ss_cold and stands in signoff/pending. In hand runs of that bench's deck from the CI run of 0e3890f, a 1 Tohm shunt with KLU, or with noopiter, solved it (73.1 dB), while the shunt alone or a 0.1 Tohm shunt did not. The search is sensitive to where it starts, and IBIAS can run to hundreds of volts while the bias diode is off. The next step is a reference source with a compliance limit, as a real one has, so that IBIAS cannot leave the supply range during the search.
+
+34. RDY's arcs were its longest paths, so a chip's hold check on RDY passed early
+--------------------------------------------------------------------------------
+
+The macro's Liberty gave RDY one arc from each of CLK, SEL0, SEL1 and PHASE, and OpenSTA's write_timing_model writes the latest path for each arc. Static timing takes that one delay for hold as well, so a register on RDY was timed as if RDY changed up to 0.29 ns (fast corner) or 0.71 ns (slow corner) later than the controller's shortest path lets it, CLK to RDY rising. The integration design met hold only because its clock tree brought the capturing register's clock close to the macro's CLK pin, and the view tests held the arcs to the model writer's own output. The bench rdy_arcs now holds each Liberty's earliest arrival at RDY, read in OpenSTA, to the routed controller's shortest path, and printed leads of 0.710 and 0.290 ns on the views of 0f7d5fd. tools/views.py adds earliest arcs from the shortest paths beside each latest arc, and the leads are now 0.00000 ns at both corners (signoff sim of rdy_arcs on commit c65e058).
+
+Two details of OpenSTA shaped the fix. It keeps only one of the timing groups that share pins, type and output edges, and a first try with one earliest group holding both edges read back with the latest delays, so each earliest group now holds one edge. It also adds the output pin's capacitance (0.5 fF on RDY) to the load before it reads a table, so the paths are timed at the table's loads less that capacitance. Linear interpolation between the table's loads lay up to 0.2 ps above the path near 1.5 fF, where the output buffer's own table bends, so each value is lowered by what the interpolation can exceed there (3.0 ps at most).
+

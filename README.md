@@ -73,6 +73,7 @@ The project's own rows, same run. The first four judge a drawn cell alone in its
 | integration_unconnected_pins, macro pins with no shape of their net, supplies included | at most 0 | 0 | | macro's LEF, Liberty and GDS in the stock flow | met |
 | integration_setup_slow, _fast, worst setup slack | at least 0 ns | 39.04, 39.60 ns | slow, fast | macro's LEF, Liberty and GDS in the stock flow | met |
 | integration_hold_slow, _fast, worst hold slack | at least 0 ns | 0.287, 0.121 ns | slow, fast | macro's LEF, Liberty and GDS in the stock flow | met |
+| rdy_earliest_arc_slow, _fast, lead of RDY's earliest arc in the Liberty over the routed controller's shortest path, CLK, SEL0, SEL1 and PHASE, 0.5 to 300 fF | at most 0 ns | 0.00000, 0.00000 ns (signoff sim of bench rdy_arcs on commit c65e058; 0.710 and 0.290 ns on the views of 0f7d5fd) | slow, fast | macro's Liberty and routed controller in OpenSTA | met |
 | clamp_leak (akeno_clamp.toml), AVDD current into one pad at 0.7 V and 1.7 V, the larger | at most 20 nA | 1.43 nA | ff_hot | clamp extracted | met |
 | bias_start (akeno_bias.toml), amplifier current within 1 % after PD falls | at most 1 us | 0.569 us | ss_cold | bias extracted | met |
 | ls_delay (akeno_ls.toml), A to Y or YB | at most 10 ns | 3.81 ns | ss_hot | level shifter extracted | met |
@@ -121,7 +122,7 @@ One row misses: the stretch row psrr_avss_1m prints 15.3 dB against 20 dB at ss_
 
 The macro is 317.1 by 262.24 um, 83,156 um2 against a budget of 0.1 mm2, and doc/plots/akeno.png shows it. Areas of the drawn leaves (reported, not binding), from the same run: akeno_amp 32,784 um2 (204 by 161 um, with the chopper and its drivers), akeno_bias 2,821 um2 (79 by 36 um), akeno_clamp 2,794 um2 (47 by 59 um), akeno_mux 2,625 um2 (35 by 75 um) and akeno_ls 854 um2 (63 by 14 um). The controller's block is 62.4 by 52.92 um. The layout scripts printed centroid offsets of 0.000 um for M1/M2, M3/M4, xmb1/xmb2 and the chopper's eight matched switch pairs (each reflected about the pair's axis), and the clamp script a narrowest cut of 11.0 um with 319 vias from PAD to each rail. The project's own rule script (layout/rules.py) found no LU.b or wide-metal spacing violation on the five leaves or the macro.
 
-The macro's views are built by `make` into build/views: the LEF from the GDS (tools/lef.py), the Liberty at the slow and fast corners from the flow's abstract step on the routed controller, and the blackbox and RTL Verilog (tools/views.py). The lef check passed on the macro in the same run, and the integration design (flow/integration) took the macro from its LEF, Liberty, blackbox and GDS through the stock flow to its final GDS with the rows above met (doc/datasheet.rst, sections Views and Integration).
+The macro's views are built by `make` into build/views: the LEF from the GDS (tools/lef.py), the Liberty at the slow and fast corners from the flow's abstract step on the routed controller, with an earliest arc beside each of RDY's arcs from the controller's shortest paths, and the blackbox and RTL Verilog (tools/views.py). The lef check passed on the macro in the same run, and the integration design (flow/integration) took the macro from its LEF, Liberty, blackbox and GDS through the stock flow to its final GDS with the rows above met (doc/datasheet.rst, sections Views and Integration).
 
 Seven planted faults were caught in the same run: lef_topmetal1_dropped (tools/lef.py writing no TopMetal1 obstruction) by signoff's lef check on the macro (31 pieces of metal under no pin or obstruction), bias_reference_wide (the bias reference ten times as wide, rebuilt into the bias GDS) by the noise row (28.99 to 44.68 nV/rtHz), the same patch as bias_reference_wide_model by the refitted model's own noise row (27.97 to 43.33 nV/rtHz), mirror_chopper_fixed (the mirror chopper wired so that the mirror is never exchanged, rebuilt into the amplifier's GDS) by offset_chopped (-113.8 to 106.3 uV at 3 sigma against 50 uV), miller_cap_typo (the Miller capacitor typed 5.0 um square) by phase_margin on the extracted amplifier (-23.2 deg), pair_finger_crossed (a pair piece wired to the other gate net in the layout script) by LVS, and break_step_skipped (the controller's break-before-make cycle left out) by the logic bench (60 failures). `make model-records` runs the model's long records into doc/model_records.rst, which was not run again on this landing.
 
@@ -178,7 +179,7 @@ PHASE chops the buffer's input pair and mirror. Switches at the pair's gates, at
 
 ## Use
 
-The project needs the tools of this machine's image: ngspice 45 with the kit's OSDI models and its d_cosim code model, OpenVAF, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout and its Python module, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. gdstk, SciPy and Matplotlib come from PyPI through requirements.txt. It also needs `signoff`, the sign-off command, which runs DRC, LVS and extraction on the drawn blocks and every bench at every corner of the locked limits, and gives the verdict. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the tools of this machine's image: ngspice 45 with the kit's OSDI models and its d_cosim code model, OpenVAF, Yosys with read_slang, Icarus Verilog, OpenROAD and OpenSTA (`sta`) with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout and its Python module, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. gdstk, SciPy and Matplotlib come from PyPI through requirements.txt. It also needs `signoff`, the sign-off command, which runs DRC, LVS and extraction on the drawn blocks and every bench at every corner of the locked limits, and gives the verdict. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Two commands do all the set-up and the work:
 
@@ -197,9 +198,9 @@ Two commands do all the set-up and the work:
 | layout | gdstk scripts of the five leaves on the kit's PCells with their shared steps (pcells.py), the macro's script (akeno.py), the rule script for LU.b and wide-metal spacing, and the picture script |
 | rtl | The controller, akeno_ctrl.sv |
 | model | The Verilog-A model of the core, akeno.va |
-| flow | Yosys synthesis of the controller to sg13g2 cells for the co-simulated benches, the controller's OpenROAD flow (flow/run.py) with its configuration, SDC, power script, pin placement and the pin labels of its final GDS, the second timing model for RDY's clock arc (abstract_clocked.tcl), and the integration design in flow/integration with its runner (flow/integrate.py) |
+| flow | Yosys synthesis of the controller to sg13g2 cells for the co-simulated benches, the controller's OpenROAD flow (flow/run.py) with its configuration, SDC, power script, pin placement and the pin labels of its final GDS, the second timing model for RDY's clock arc (abstract_clocked.tcl), the OpenSTA script of RDY's earliest and latest paths (rdy_paths.tcl) with the bench that holds the Liberty's earliest arcs to them (rdy_arcs.py), and the integration design in flow/integration with its runner (flow/integrate.py) |
 | benches | ngspice decks of the sign-off rows, the controller's Icarus bench and its d_cosim wrapper, the RTL testbench of the macro's Verilog view (akeno_tb.sv), block-level decks in benches/block, and the model bench's decks in benches/model |
-| tools | gm/ID sweeps, amplifier sizing, the gate netlist writer, the macro's pin table (ports.py), its LEF writer (lef.py) and its Liberty and Verilog writer (views.py), the macro's schematic without wire loads and its wiring from the extraction, noise split, settling, scan and macro-bench measurements, the bench runner that finds devices by their nets and runs own corners, the crossings script, the model's fit and bench, and the datasheet's tables and plots |
+| tools | gm/ID sweeps, amplifier sizing, the gate netlist writer, the macro's pin table (ports.py), its LEF writer (lef.py), its Liberty and Verilog writer (views.py) with the runner of RDY's paths in OpenSTA (rdy_paths.py), the macro's schematic without wire loads and its wiring from the extraction, noise split, settling, scan and macro-bench measurements, the bench runner that finds devices by their nets and runs own corners, the crossings script, the model's fit and bench, and the datasheet's tables and plots |
 | tests | pytest known-answer tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | The configurations, the locked limits, the project's own limits of the clamp, bias, level shifter and macro, and the pending list |
 | doc | Datasheet (datasheet.rst with its generated tables), design review, design failures, corner crossings, and the plots and layout pictures in doc/plots |
