@@ -187,6 +187,8 @@ def test_view_mapping(tmp_path):
     assert datasheet.view(tmp_path, "empty", {"configured"}, own) == "schematic"
     assert datasheet.view(tmp_path, "ctrl_sim", {"configured"}, own) == "RTL"
     assert datasheet.view(tmp_path, "ctrl_flow", {"configured"}, own) == "flow"
+    assert datasheet.view(tmp_path, "integration", {"configured"}, own) == "flow"
+    assert datasheet.view(tmp_path, "rdy_arcs", {"configured"}, own) == "STA"
     assert datasheet.view(tmp_path, "model", {"configured"}, own) == "model"
     scan = datasheet.Row("model_scan", "akeno", True, figure="model.worst_err_mv")
     assert datasheet.view(tmp_path, scan.bench, {"configured"}, own) == "model"

@@ -24,7 +24,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED = re.compile(r"(?m)^\* (\S+), extracted by ")
 
 # benches that simulate no transistor view of their own
-OWN_VIEWS = {"ctrl_sim": "RTL", "ctrl_flow": "flow", "model": "model"}
+OWN_VIEWS = {"ctrl_sim": "RTL", "ctrl_flow": "flow", "integration": "flow", "rdy_arcs": "STA", "model": "model"}
 
 # the noise bench's pair and mirror come from its post line; the rest is split here by nets
 # (cell, rules, label); a rule "g:A+n:B" must hold in every piece
@@ -240,7 +240,7 @@ def rows_table(folder, config, pending):
         value, where, _ = worst(row, values[row.name])
         bench = config["benches"].get(row.bench, {})
         seen = view(folder, row.bench, {item[2] for item in values[row.name]}, config["cells"])
-        if seen in ("RTL", "flow"):
+        if seen in ("RTL", "flow", "STA"):
             where = ""
         elif bench.get("no_corners"):
             where = "own corner"

@@ -35,7 +35,7 @@ PAD0 ┤ clamp0 │                                              │
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26: `.ci/run` on a clean clone of commit 9ff953e with an empty HOME and a copy of shared/ beside it (signoff 1.6c). It passed 382 tests (one more is a listed miss, below) and printed SIGNOFF PASS for signoff/akeno_macro.toml, akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml and akeno_ls.toml, and SIGNOFF FAIL for akeno.toml, where every row was met but psrr_10k_phase_high, which gave no value at ss_cold because the psrr bench lost its operating point there with PHASE high (signoff/pending, doc/failures.rst, failure 33). Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. doc/datasheet.rst holds every row of the same run, generated from its values, with the noise budget by device at every corner and the plots.
+The figures below come from the CI run of 2026-12-26: `.ci/run` on a clean clone of commit 9ff953e with an empty HOME and a copy of shared/ beside it (signoff 1.6c). It passed 382 tests (one more is a listed miss, below) and printed SIGNOFF PASS for signoff/akeno_macro.toml, akeno_clamp.toml, akeno_mux.toml, akeno_amp.toml, akeno_bias.toml and akeno_ls.toml, and SIGNOFF FAIL for akeno.toml, where every row was met but psrr_10k_phase_high, which gave no value at ss_cold because the psrr bench lost its operating point there with PHASE high (signoff/pending, doc/failures.rst, failure 33). Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless a row names fewer. The noise bench runs at 0.7, 1.0 and 1.7 V inputs and the stability bench at 0.7 and 1.7 V, and each reports its worst value. The CI run of 2026-12-27, `.ci/run` on a clean clone of commit 7e0fdfd in the same way, passed 418 tests (and the same listed miss), printed SIGNOFF OPEN for akeno.toml, with psrr_10k_phase_high again without a value at ss_cold and standing in signoff/pending, and SIGNOFF PASS for the other six configurations, and gave the same figures for every row below, with the rows rdy_earliest_arc_slow and _fast added. doc/datasheet.rst holds every row of that run, generated from its values, with the noise budget by device at every corner and the plots.
 
 signoff/akeno.toml simulates the extractions of the five drawn leaves (capacitance only), with the kit's standard cells as schematics and the wiring between the blocks as the capacitance that the macro's extraction gives it. That view is called "five leaves extracted" below. signoff/akeno_macro.toml simulates the extraction of the whole macro, controller included, at tt. The configurations of kind analog judge one row on each drawn block alone, with the rest of its bench as schematic. The model rows come from the Verilog-A model, fitted at each corner to the core with the five leaves extracted.
 
@@ -73,7 +73,7 @@ The project's own rows, same run. The first four judge a drawn cell alone in its
 | integration_unconnected_pins, macro pins with no shape of their net, supplies included | at most 0 | 0 | | macro's LEF, Liberty and GDS in the stock flow | met |
 | integration_setup_slow, _fast, worst setup slack | at least 0 ns | 39.04, 39.60 ns | slow, fast | macro's LEF, Liberty and GDS in the stock flow | met |
 | integration_hold_slow, _fast, worst hold slack | at least 0 ns | 0.287, 0.121 ns | slow, fast | macro's LEF, Liberty and GDS in the stock flow | met |
-| rdy_earliest_arc_slow, _fast, lead of RDY's earliest arc in the Liberty over the routed controller's shortest path, CLK, SEL0, SEL1 and PHASE, 0.5 to 300 fF | at most 0 ns | 0.00000, 0.00000 ns (signoff sim of bench rdy_arcs on commit c65e058; 0.710 and 0.290 ns on the views of 0f7d5fd) | slow, fast | macro's Liberty and routed controller in OpenSTA | met |
+| rdy_earliest_arc_slow, _fast, lead of RDY's earliest arc in the Liberty over the routed controller's shortest path, CLK, SEL0, SEL1 and PHASE, 0.5 to 300 fF | at most 0 ns | 0.00000, 0.00000 ns (CI run of 7e0fdfd; 0.710 and 0.290 ns on the views of 0f7d5fd) | slow, fast | macro's Liberty and routed controller in OpenSTA | met |
 | clamp_leak (akeno_clamp.toml), AVDD current into one pad at 0.7 V and 1.7 V, the larger | at most 20 nA | 1.43 nA | ff_hot | clamp extracted | met |
 | bias_start (akeno_bias.toml), amplifier current within 1 % after PD falls | at most 1 us | 0.569 us | ss_cold | bias extracted | met |
 | ls_delay (akeno_ls.toml), A to Y or YB | at most 10 ns | 3.81 ns | ss_hot | level shifter extracted | met |
@@ -130,7 +130,7 @@ signoff/pending lists two suspected faults of the tools, each with the project's
 
 ### CPU time by bench
 
-.ci/run printed 52.7 minutes of wall time and 168.2 CPU-minutes in the run above, over the 100 CPU-minutes and 30 minutes of wall time that CI is budgeted on 8 cores; signoff/pending lists the miss (ci_cpu_time). The CI run of 9c3846b, before the chop mode, printed 34.7 minutes and 107.2 CPU-minutes. The chop mode added the PHASE-high runs of the noise, psrr, stability and op benches, two more operating points in each of the offset bench's 34 runs, chop_residual, and the fault mirror_chopper_fixed, which runs the 30 offset samples again. Runs slow each other here: the switch bench took 63 s of CPU at tt alone, 75 s with four runs at once and 91 s with nine (doc/failures.rst, failure 23).
+The CI run of 7e0fdfd printed 74.7 minutes of wall time and 254.6 CPU-minutes, with the same benches in signoff/akeno.toml and the rdy_arcs bench (under 0.2 CPU-minutes) added; its sign-off of akeno.toml took 49.2 minutes for the rows and 19.6 for the faults, and the cause of the slower run was not found. The table below is that of the run of 9ff953e. .ci/run printed 52.7 minutes of wall time and 168.2 CPU-minutes in the run above, over the 100 CPU-minutes and 30 minutes of wall time that CI is budgeted on 8 cores; signoff/pending lists the miss (ci_cpu_time). The CI run of 9c3846b, before the chop mode, printed 34.7 minutes and 107.2 CPU-minutes. The chop mode added the PHASE-high runs of the noise, psrr, stability and op benches, two more operating points in each of the offset bench's 34 runs, chop_residual, and the fault mirror_chopper_fixed, which runs the 30 offset samples again. Runs slow each other here: the switch bench took 63 s of CPU at tt alone, 75 s with four runs at once and 91 s with nine (doc/failures.rst, failure 23).
 
 ngspice reports no CPU time, so the table gives the wall time of every run, taken from the file times of its folder (from the netlist written at its start to its last file), and for the macro's LVS, extraction and LEF check the seconds that signoff's log gives (its DRC overlaps its bench in the log and took 30 s in a run of its own). They add up to 206.2 minutes, more than the 168.2 CPU-minutes printed for everything, because a run's folder also counts the time it waits beside the others.
 
