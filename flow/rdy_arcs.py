@@ -28,23 +28,8 @@ class ArcError(RuntimeError):
     pass
 
 
-def rdy_table(text):
-    """The loads of RDY's arcs in a macro Liberty and RDY's capacitance."""
-    rdy = views.pin_groups(views.parse(text).group("cell", "akeno")).get("RDY")
-    if rdy is None:
-        raise ArcError("the Liberty has no pin RDY")
-    arcs = rdy.groups("timing")
-    if not arcs:
-        raise ArcError("the Liberty gives RDY no arc")
-    indices = {tuple(views.table_index(timing)) for timing in arcs}
-    if len(indices) != 1:
-        raise ArcError("RDY's arcs have different loads")
-    return list(indices.pop()), float(rdy.value("capacitance"))
-
-
-def cell_pins(text):
-    """Every pin of the macro's cell in a Liberty, supplies included."""
-    cell = views.parse(text).group("cell", "akeno")
+def cell_pins(cell):
+    """Every pin of a Liberty cell, supplies included."""
     return set(views.pin_groups(cell)) | {pin.name for pin in cell.groups("pg_pin")}
 
 
@@ -103,11 +88,11 @@ def main():
         figures = {}
         for corner in CORNERS:
             library = VIEWS / f"akeno_{corner}.lib"
-            text = library.read_text()
-            if cell_pins(text) != ports:
-                raise ArcError(f"{library.name} has pins {sorted(cell_pins(text))}, the extracted macro "
+            cell = views.parse(library.read_text()).group("cell", "akeno")
+            if cell_pins(cell) != ports:
+                raise ArcError(f"{library.name} has pins {sorted(cell_pins(cell))}, the extracted macro "
                                f"{sorted(ports)}")
-            index, capacitance = rdy_table(text)
+            _, index, capacitance = views.rdy_table(cell)
             loads = check_loads(index, capacitance)
             model = rdy_paths([library], top, PROBE, CLOCK, DATA, loads)
             kit = views.KIT_LIBERTY / views.CORNERS[corner]["kit"]

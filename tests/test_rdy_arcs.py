@@ -118,22 +118,8 @@ def test_a_missing_arrival_raises():
         arcs.worst_excess(model, netlist, LOADS)
 
 
-def test_rdy_table_reads_the_loads_and_the_capacitance():
-    text = (CASES / "views_stock.lib").read_text().replace('cell ("akeno_ctrl")', 'cell ("akeno")')
-    assert arcs.rdy_table(text) == ([0.001, 0.1], 0.0006)
-
-
-def test_rdy_table_without_arcs_raises():
-    text = (CASES / "views_clocked.lib").read_text().replace('cell ("akeno_ctrl")', 'cell ("akeno")')
-    start = text.index("      timing() {")
-    text = text[:start] + text[text.index("    }\n  }\n\n}"):]
-    with pytest.raises(arcs.ArcError, match="no arc"):
-        arcs.rdy_table(text)
-
-
-
 def test_cell_pins_hold_the_supplies():
     text = ('library (x) {\n  cell ("akeno") {\n    pg_pin (AVDD) {\n      pg_type : primary_power;\n    }\n'
             '    pin ("RDY") {\n      direction : output;\n    }\n    pin ("PAD0") {\n      direction : input;\n'
             '    }\n  }\n}\n')
-    assert arcs.cell_pins(text) == {"AVDD", "RDY", "PAD0"}
+    assert arcs.cell_pins(arcs.views.parse(text).group("cell", "akeno")) == {"AVDD", "RDY", "PAD0"}

@@ -205,8 +205,31 @@ def test_a_missing_shortest_path_raises():
         macro(paths=paths)
 
 
-def test_rdy_cases_of_the_stock_model():
-    assert views.rdy_cases(STOCK) == (["SEL[1]", "SEL[0]", "PHASE"], [0.001, 0.1], 0.0006)
+def test_rdy_table_of_the_stock_model():
+    cell = views.parse(STOCK).group("cell", "akeno_ctrl")
+    assert views.rdy_table(cell) == (["SEL[1]", "SEL[0]", "PHASE"], [0.001, 0.1], 0.0006)
+
+
+def test_rdy_table_of_a_macro_reads_the_loads_and_the_capacitance():
+    text = STOCK.replace('cell ("akeno_ctrl")', 'cell ("akeno")')
+    assert views.rdy_table(views.parse(text).group("cell", "akeno"))[1:] == ([0.001, 0.1], 0.0006)
+
+
+def test_rdy_table_without_arcs_raises():
+    text = CLOCKED.replace('cell ("akeno_ctrl")', 'cell ("akeno")')
+    start = text.index("      timing() {")
+    text = text[:start] + text[text.index("    }\n  }\n\n}"):]
+    with pytest.raises(views.ViewError, match="no arc"):
+        views.rdy_table(views.parse(text).group("cell", "akeno"))
+
+
+def test_rdy_arcs_of_different_loads_raise():
+    clocked = CLOCKED.replace('index_1("0.00100,  0.10000");\n          values("1.27,1.74");',
+                              'index_1("0.00100,  0.20000");\n          values("1.27,1.74");')
+    clocked = clocked.replace('index_1("0.00100,  0.10000");\n          values("1.24,1.64");',
+                              'index_1("0.00100,  0.20000");\n          values("1.24,1.64");')
+    with pytest.raises(views.ViewError, match="different loads"):
+        macro(clocked=clocked)
 
 
 def test_sample_loads_span_each_step_less_the_pin():
